@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Decisions of a textor-latch transient against the pattern that drove it.
+
+Usage: decisions.py BENCH [WAVEFORM]
+
+Reads the waveform that the deck wrote with wrdata (default $SIGNOFF_DIR/BENCH.dat)
+and tests/cases/BENCH.json from benches/pattern.py, and prints the bench's figures
+as name = number.  Any missing file, column or event is an error (exit status 2).
+"""
+
+import json
+import os
+import sys
+from bisect import bisect_left
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMNS = ("v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)")
+SUPPLY_UP = 0.9          # crossings are counted once vdd is above this share of its end value
+DOUT_SETTLE = 20e-12     # dout is read this long after a ready rise
+
+
+class WaveformError(Exception):
+    pass
+
+
+class Waveform:
+    def __init__(self, path):
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise WaveformError(f"cannot read {path}: {error}")
+        lines = [line.split() for line in text.splitlines() if line.strip()]
+        if not lines:
+            raise WaveformError(f"{path} is empty")
+        header = lines[0]
+        if not header or header[0] != "time":
+            raise WaveformError(f"{path} has no wrdata header with vector names")
+        self.index = {name: column for column, name in enumerate(header)}
+        missing = [name for name in COLUMNS if name not in self.index]
+        if missing:
+            raise WaveformError(f"{path} lacks {', '.join(missing)}")
+        rows = []
+        for number, fields in enumerate(lines[1:], start=2):
+            if len(fields) != len(header):
+                raise WaveformError(f"{path} line {number}: {len(fields)} fields, {len(header)} expected")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise WaveformError(f"{path} line {number}: not a number")
+        if len(rows) < 2:
+            raise WaveformError(f"{path} holds fewer than two samples")
+        self.time = [row[0] for row in rows]
+        if any(b < a for a, b in zip(self.time, self.time[1:])):
+            raise WaveformError(f"{path}: time runs backwards")
+        self.data = {name: [row[self.index[name]] for row in rows] for name in COLUMNS}
+        self.vdd_end = self.data["v(vdd)"][-1]
+        if self.vdd_end <= 0:
+            raise WaveformError(f"{path}: vdd never came up")
+
+    def value(self, name, t):
+        times = self.time
+        if t <= times[0]:
+            return self.data[name][0]
+        if t >= times[-1]:
+            return self.data[name][-1]
+        i = bisect_left(times, t)
+        t0, t1 = times[i - 1], times[i]
+        v0, v1 = self.data[name][i - 1], self.data[name][i]
+        return v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
+
+    def crossings(self, name, rising):
+        """Times where the signal crosses half of vdd in the given direction, with vdd up."""
+        values = self.data[name]
+        supply = self.data["v(vdd)"]
+        found = []
+        for i in range(1, len(values)):
+            if supply[i] < SUPPLY_UP * self.vdd_end:
+                continue
+            level = supply[i] / 2
+            before, after = values[i - 1] - level, values[i] - level
+            if rising and before < 0 <= after or not rising and before >= 0 > after:
+                t0, t1 = self.time[i - 1], self.time[i]
+                share = before / (before - after) if after != before else 0.0
+                found.append(t0 + share * (t1 - t0))
+        return found
+
+    def level(self, name, t):
+        return 1 if self.value(name, t) > self.value("v(vdd)", t) / 2 else 0
+
+
+def load_pattern(bench):
+    path = ROOT / "tests" / "cases" / f"{bench}.json"
+    try:
+        pattern = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"cannot read {path}: {error}")
+    if not pattern.get("pairs"):
+        raise WaveformError(f"{path} lists no pairs")
+    return pattern
+
+
+def judge(wave, pattern):
+    """Match every ready rise to a pair end and compare dout with the held difference."""
+    ready_rises = wave.crossings("v(ready)", rising=True)
+    cmp_rises = wave.crossings("v(cmp)", rising=True)
+    dout_edges = sorted(wave.crossings("v(dout)", True) + wave.crossings("v(dout)", False))
+    pairs = pattern["pairs"]
+    used = set()
+    report = []
+    wrong = missing = extra = 0
+    decision_times = []
+
+    for number, pair in enumerate(pairs):
+        t_fall, t_rise = pair["t_fall"], pair["t_rise"]
+        rises = [t for t in ready_rises if t_rise <= t < pair["t_next"]]
+        used.update(rises)
+        held = wave.value("v(vc)", t_fall) - wave.value("v(vc)", t_rise)
+        line = f"pair {number}: held {held * 1e3:+.3f} mV"
+        if not pair["decides"]:
+            extra += len(rises)
+            report.append(line + (f", {len(rises)} unexpected ready rise(s)" if rises else ", no decision as planned"))
+            continue
+        nominal = pair["nominal_mv"] * 1e-3
+        if nominal == 0 or held * nominal <= 0:
+            wrong += 1
+            report.append(line + f", stimulus missed its nominal {nominal * 1e3:+.3f} mV, cannot judge")
+            continue
+        if not rises or rises[0] > pair["t_due"]:
+            missing += 1
+            report.append(line + (f", late decision at {rises[0] * 1e9:.1f} ns" if rises else ", missing decision"))
+            extra += max(len(rises) - 1, 0)
+            continue
+        extra += len(rises) - 1
+        expected = 1 if held > 0 else 0
+        got = wave.level("v(dout)", rises[0] + DOUT_SETTLE)
+        if got != expected:
+            wrong += 1
+        edge = next((t for t in cmp_rises if t_rise <= t < rises[0]), None)
+        delay = None
+        if pair.get("by") == "cmp" and edge is not None:
+            change = next((t for t in dout_edges if edge <= t <= rises[0]), None)
+            if change is not None:
+                delay = change - edge
+                decision_times.append(delay)
+        report.append(line + f", dout {got}, expected {expected}" + ("" if got == expected else ", WRONG")
+                      + (f", decided {delay * 1e9:.3f} ns after cmp" if delay is not None else ""))
+
+    stray = [t for t in ready_rises if t not in used]
+    extra += len(stray)
+    for t in stray:
+        report.append(f"ready rose at {t * 1e9:.1f} ns outside any pair end")
+    decisions = sum(1 for t in ready_rises if t in used)
+    return {
+        "report": report,
+        "errors": wrong + missing + extra,
+        "wrong": wrong,
+        "missing": missing,
+        "extra": extra,
+        "decisions": decisions,
+        "decision_times": decision_times,
+    }
+
+
+def wake_figures(wave, pattern):
+    """Release of PD to the first ready rise, and whether that first decision is right."""
+    pd_falls = wave.crossings("v(pd)", rising=False)
+    ready_rises = wave.crossings("v(ready)", rising=True)
+    times, first_errors, lines = [], 0, []
+    for planned in pattern.get("wake", []):
+        fall = next((t for t in pd_falls if abs(t - planned["t_release"]) < 5e-9), None)
+        if fall is None:
+            raise WaveformError(f"no PD release near {planned['t_release'] * 1e9:.1f} ns")
+        first = next((t for t in ready_rises if t > fall), None)
+        if first is None or first > fall + planned["limit"]:
+            first_errors += 1
+            lines.append(f"release at {fall * 1e9:.1f} ns: no decision within {planned['limit'] * 1e9:.0f} ns")
+            times.append(planned["limit"])
+            continue
+        got = wave.level("v(dout)", first + DOUT_SETTLE)
+        expected = 1 if planned["held_mv"] > 0 else 0
+        if got != expected:
+            first_errors += 1
+        times.append(first - fall)
+        lines.append(f"release at {fall * 1e9:.1f} ns: ready after {(first - fall) * 1e9:.2f} ns, "
+                     f"dout {got}, expected {expected}")
+    return times, first_errors, lines
+
+
+def main(argv):
+    if not argv or len(argv) > 2:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    bench = argv[0]
+    if len(argv) == 2:
+        path = Path(argv[1])
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("decisions: SIGNOFF_DIR is not set and no waveform was named", file=sys.stderr)
+            return 2
+        path = Path(folder) / f"{bench}.dat"
+    try:
+        wave = Waveform(path)
+        pattern = load_pattern(bench)
+        result = judge(wave, pattern)
+        wake = wake_figures(wave, pattern) if pattern.get("wake") else None
+    except WaveformError as error:
+        print(f"decisions: {error}", file=sys.stderr)
+        return 2
+
+    for line in result["report"]:
+        print(line)
+    if wake:
+        for line in wake[2]:
+            print(line)
+    print(f"errors = {result['errors']}")
+    print(f"decisions = {result['decisions']}")
+    if pattern.get("timing"):
+        if not result["decision_times"]:
+            print("decisions: no decision edge was timed", file=sys.stderr)
+            return 2
+        print(f"t_decision_ns = {max(result['decision_times']) * 1e9:.4f}")
+    if wake:
+        print(f"t_wake_ns = {max(wake[0]) * 1e9:.3f}")
+        print(f"first_errors = {wake[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

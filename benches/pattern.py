@@ -1,0 +1,619 @@
+#!/usr/bin/env python3
+"""Stimulus for the textor-latch benches.
+
+Each bench gets tests/cases/<bench>.inc (the pin drivers and the charge-pump
+current for the deck) and tests/cases/<bench>.json (the pair ends and what the
+checker must see there).  Run `python3 benches/pattern.py` to write them all.
+
+The charge-pump current is planned with a model of the loop filter and of the
+hold network, so that VC sits at the wanted level in every phase although the
+hold capacitors take charge from it when they start tracking.  The deck runs it
+open loop, so what reaches the samples is checked from v(vc) itself.
+"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# loop-filter model
+C_SHUNT = 10e-12
+R_SERIES = 10e3
+C_SERIES = 100e-12
+
+# hold network as seen from VC
+C_HOLD = 2e-12
+C_BOTTOM = 0.03e-12     # mim bottom-plate parasitic
+K_TOP = 0.87            # top-plate divider C/(C + Cp + Cin)
+
+# pin timing
+EDGE = 100e-12
+T_RAMP = 1e-6
+STEP = 5e-9             # charge-pump planning step
+TRANSITION = 1e-9       # charge-pump current edges, short against every step
+T_NONOVERLAP = 1e-9     # track start after its edge, a little later than the sequencer's
+PHASE_START = 3e-9      # the charge pump moves VC to the new phase's level from here
+EDGE_GUARD = 1.5e-9     # no charge-pump change this close after a PHI edge, where the samples are taken
+T_DECIDE = 2e-9         # window end after the decision edge
+T_WAKE = 25e-9          # AWAKE after PD falls, typical
+
+
+class LoopFilter:
+    """Shunt C1 in parallel with R in series with C2, plus whatever hold capacitance tracks."""
+
+    def __init__(self, v_start):
+        self.v1 = v_start
+        self.v2 = v_start
+        self.c_track = 0.0
+
+    def _coefficients(self, h):
+        c1 = C_SHUNT + self.c_track
+        c2 = C_SERIES
+        tau = R_SERIES * c1 * c2 / (c1 + c2)
+        decay = math.exp(-h / tau)
+        return c1, c2, decay
+
+    def step(self, current, h):
+        c1, c2, decay = self._coefficients(h)
+        mean = (c1 * self.v1 + c2 * self.v2) / (c1 + c2)
+        diff = self.v1 - self.v2
+        # constant current into node 1: the mean ramps, the difference relaxes to I R c2/(c1+c2)
+        mean += current * h / (c1 + c2)
+        diff_inf = current * R_SERIES * c2 / (c1 + c2)
+        diff = diff_inf + (diff - diff_inf) * decay
+        self.v1 = mean + diff * c2 / (c1 + c2)
+        self.v2 = mean - diff * c1 / (c1 + c2)
+
+    def current_to_reach(self, target, h):
+        """The constant current that brings v1 exactly to target after h (the model is linear in it)."""
+        probe = LoopFilter(0.0)
+        probe.c_track = self.c_track
+        probe.v1, probe.v2 = self.v1, self.v2
+        probe.step(0.0, h)
+        at_zero = probe.v1
+        probe.v1, probe.v2 = self.v1, self.v2
+        probe.step(1e-3, h)
+        slope = (probe.v1 - at_zero) / 1e-3
+        return (target - at_zero) / slope
+
+    def share(self, charge):
+        """Charge taken from node 1 at once (a capacitor starting to track)."""
+        self.v1 -= charge / (C_SHUNT + self.c_track)
+
+
+class HoldCapacitor:
+    def __init__(self, bottom):
+        self.bottom = bottom
+        self.top_offset = 0.0    # top plate minus VCM
+        self.tracking = False
+
+    def charge_to_track(self, vc):
+        return C_HOLD * (vc + self.top_offset - self.bottom) + C_BOTTOM * (vc - self.bottom)
+
+
+class Sequencer:
+    """The validity and window rules of the macro, event by event."""
+
+    def __init__(self):
+        self.phi = 0
+        self.freeze = False
+        self.awake = True
+        self.valid_s = False
+        self.valid_r = False
+        self.window = False
+        self.ready = False
+
+
+def build(name, phases, cmp_times, pd_intervals, free_cmp=None, v_start=0.575,
+          relative=False, t_end=None, notes=""):
+    """phases: list of (t_start, phi_level, vc_target); PHI switches at each t_start.
+
+    cmp_times: rises of single CMP pulses (10 ns wide).  free_cmp: list of (t_from, t_to, period)
+    bursts of a free-running CMP, 5 ns high, PHI edges being placed on its falls by the caller.
+    pd_intervals: (t_rise, t_fall) of PD.
+    """
+    events = []
+    for index, (t, level, _target) in enumerate(phases):
+        events.append((t, 1, "phi", level, index))
+    cmp_rises = sorted(cmp_times)
+    free_rises = set()
+    for t_from, t_to, period in free_cmp or []:
+        t = t_from
+        while t < t_to:
+            free_rises.add(t)
+            t += period
+    cmp_rises = sorted(set(cmp_rises) | free_rises)
+    for t in cmp_rises:
+        events.append((t, 2, "cmp", 1, None))
+    for rise, fall in pd_intervals:
+        events.append((rise, 0, "pd", 1, None))
+        events.append((fall, 0, "pd", 0, None))
+        events.append((fall + T_WAKE, 3, "awake", 1, None))
+    events.sort(key=lambda item: (item[0], item[1]))
+
+    sequencer = Sequencer()
+    sensor = HoldCapacitor(0.0)
+    reference = HoldCapacitor(0.0)
+    plant_events = []       # (time, kind, capacitor) for the charge-pump plan
+    pairs = []
+    pending_pair = None
+    pd = False
+    phase_of = {}
+
+    def track(cap, t):
+        plant_events.append((t, "track", cap))
+
+    def hold(cap, t):
+        plant_events.append((t, "hold", cap))
+
+    def decide(t, by):
+        nonlocal pending_pair
+        sequencer.window = False
+        sequencer.ready = True
+        plant_events.append((t + T_DECIDE, "unshort", None))
+        if pending_pair is not None:
+            pending_pair["decided_by"] = by
+            pending_pair["t_due"] = t + 200e-9
+        if not sequencer.freeze:
+            sequencer.valid_s = True
+        track(sensor, t + T_DECIDE + T_NONOVERLAP)
+
+    for t, _order, kind, value, index in events:
+        if kind == "pd" and value == 1:
+            pd = True
+            sequencer.freeze = True
+            sequencer.awake = False
+            sequencer.valid_s = sequencer.valid_r = False
+            sequencer.ready = False
+            hold(sensor, t)
+            hold(reference, t)
+        elif kind == "pd" and value == 0:
+            pd = False
+        elif kind == "awake":
+            sequencer.awake = True
+            decided = sequencer.window
+            if decided:
+                decide(t, "awake")
+            t_free = t + (T_DECIDE + 1e-9 if decided else 0.0)
+            sequencer.freeze = False
+            level = current_phi_level(phases, t)
+            if level != sequencer.phi:
+                hold(sensor if level == 0 else reference, t_free)
+            if level == 1 and not decided or level == 0:
+                track(sensor if level == 1 else reference, t_free + 2 * T_NONOVERLAP)
+            sequencer.phi = level
+        elif kind == "phi":
+            phase_of[index] = t
+            if sequencer.freeze:
+                continue
+            sequencer.phi = value
+            if value == 1:
+                hold(reference, t)
+                pair = {"t_fall": phases[index - 1][0] if index > 0 else None, "t_rise": t,
+                        "armed": sequencer.valid_s and sequencer.valid_r}
+                if pair["armed"]:
+                    sequencer.window = True
+                    sequencer.valid_s = False
+                    sequencer.ready = False
+                    plant_events.append((t + 2 * T_NONOVERLAP, "short", None))
+                    pending_pair = pair
+                else:
+                    sequencer.valid_s = True
+                    track(sensor, t + 2 * T_NONOVERLAP)
+                    pending_pair = None
+                pairs.append(pair)
+            else:
+                hold(sensor, t)
+                if sequencer.window:
+                    sequencer.window = False
+                    plant_events.append((t, "unshort", None))
+                    if pending_pair is not None:
+                        pending_pair["decided_by"] = None
+                sequencer.valid_r = True
+                track(reference, t + 2 * T_NONOVERLAP)
+        elif kind == "cmp":
+            if sequencer.window and sequencer.awake and not sequencer.freeze and not pd:
+                decide(t, "cmp")
+
+    for pair in pairs:
+        pair.setdefault("decided_by", None)
+    listed = [p for p in pairs if p["t_fall"] is not None]
+    for pair, following in zip(listed, listed[1:] + [None]):
+        pair["t_next"] = following["t_rise"] if following else t_end or phases[-1][0] + 1e-6
+
+    t_end = t_end or phases[-1][0] + 1e-6
+    current = plan_current(phases, plant_events, sensor, reference, v_start, t_end)
+    cmp_pulses = [(t, t + (CMP_HIGH if t in free_rises else 10e-9)) for t in cmp_rises]
+    return {
+        "name": name,
+        "notes": notes,
+        "t_end": t_end,
+        "v_start": v_start,
+        "relative": relative,
+        "phases": phases,
+        "cmp": cmp_pulses,
+        "pd": pd_intervals,
+        "pairs": [p for p in pairs if p["t_fall"] is not None],
+        "current": current,
+    }
+
+
+def current_phi_level(phases, t):
+    level = 0
+    for start, phase_level, _target in phases:
+        if start <= t:
+            level = phase_level
+    return level
+
+
+def target_at(phases, t, v_start):
+    """The wanted VC: each phase's level from just after its opening edge."""
+    value = v_start
+    for start, _level, target in phases:
+        if start + PHASE_START <= t:
+            value = target
+    return value
+
+
+def plan_current(phases, plant_events, sensor, reference, v_start, t_end):
+    """Deadbeat plan: in every step the current that lands VC on the phase's level."""
+    loop = LoopFilter(v_start)
+    sensor.bottom = reference.bottom = v_start
+    sensor.top_offset = reference.top_offset = 0.0
+    sensor.tracking = reference.tracking = False
+    shorted = False
+
+    # fine steps after every change, coarse ones while VC only creeps
+    busy = [time for time, _kind, _cap in plant_events] + [start + PHASE_START for start, _l, _t in phases]
+    grid = {0.0, round(t_end, 13)}
+    for time in busy:
+        grid.add(round(time, 13))
+        grid.add(round(time + STEP, 13))
+    t = 0.0
+    while t < t_end:
+        grid.add(round(t, 13))
+        t += 10 * STEP
+    # keep the current still around every sampling edge, and every step longer than its edges
+    edges = [start for start, _l, _t in phases]
+    grid = [point for point in sorted(grid)
+            if not any(edge - TRANSITION <= point < edge + EDGE_GUARD for edge in edges)]
+    merged = []
+    for point in grid:
+        if not merged or point - merged[-1] > 2 * TRANSITION:
+            merged.append(point)
+    grid = merged
+    grid = [g for g in grid if g <= t_end]
+    pending = sorted(plant_events, key=lambda item: item[0])
+
+    points = []
+    for t0, t1 in zip(grid, grid[1:]):
+        while pending and pending[0][0] <= t0 + 1e-15:
+            _time, kind, cap = pending.pop(0)
+            if kind == "track" and not cap.tracking:
+                loop.share(cap.charge_to_track(loop.v1))
+                cap.tracking = True
+                loop.c_track += C_HOLD + C_BOTTOM
+            elif kind == "hold" and cap.tracking:
+                cap.tracking = False
+                cap.bottom = loop.v1
+                cap.top_offset = 0.0
+                loop.c_track -= C_HOLD + C_BOTTOM
+            elif kind == "short" and not shorted:
+                shorted = True
+                mean = (sensor.bottom + reference.bottom) / 2
+                for held in (sensor, reference):
+                    held.top_offset += K_TOP * (mean - held.bottom)
+                    held.bottom = mean
+            elif kind == "unshort":
+                shorted = False
+        target = target_at(phases, t1, v_start)
+        current = loop.current_to_reach(target, t1 - t0)
+        loop.step(current, t1 - t0)
+        points.append((t0, t1, current))
+    return points
+
+
+def pwl_linear(base, unit, parameter):
+    """Two plans on one grid as a PWL whose values are base + parameter * unit."""
+    rows = [("0", "0")]
+    for (t0, t1, i0), (_u0, _u1, i1) in zip(base, unit):
+        rows.append((f"{max(t0 - TRANSITION / 2, 1e-12):.12g}", None))
+        rows.append((f"{t0 + TRANSITION / 2:.12g}", f"{{{i0:.9e}+{parameter}*({i1 - i0:.9e})}}"))
+    rows.append((f"{base[-1][1]:.12g}", None))
+    lines, last = [], "0"
+    for time, value in rows:
+        if value is None:
+            value = last
+        lines.append(f"{time} {value}")
+        last = value
+    return lines
+
+
+def pwl_current(points, relative):
+    """Piecewise-constant steps as a PWL, each transition centred on its step boundary."""
+    rows = [(0.0, 0.0)]
+    last = 0.0
+    for t0, t1, value in points:
+        if abs(value - last) > 1e-10:
+            rows.append((max(t0 - TRANSITION / 2, 1e-12), last))
+            rows.append((t0 + TRANSITION / 2, value))
+            last = value
+    rows.append((points[-1][1], last))
+    return rows
+
+
+def pin_rows(levels, t_end, vdd="vdd"):
+    """(time, 0/1) changes into a PWL with 100 ps edges in units of the supply."""
+    rows = ["0 0"]
+    state = 0
+    for t, level in levels:
+        if level == state:
+            continue
+        rows.append(f"{t:.12g} {{{state}*{vdd}}}")
+        rows.append(f"{t + EDGE:.12g} {{{level}*{vdd}}}")
+        state = level
+    rows.append(f"{t_end:.12g} {{{state}*{vdd}}}")
+    return rows
+
+
+def write_case(case, folder=CASES):
+    name = case["name"]
+    t_end = case["t_end"]
+    phi_levels = [(t, level) for t, level, _target in case["phases"]]
+    cmp_levels = []
+    for rise, fall in case["cmp"]:
+        cmp_levels += [(rise, 1), (fall, 0)]
+    pd_levels = []
+    for rise, fall in case["pd"]:
+        pd_levels += [(rise, 1), (fall, 0)]
+
+    lines = [f"* generated by benches/pattern.py ({name}); edit the generator, not this file"]
+    if case["notes"]:
+        lines.append(f"* {case['notes']}")
+    lines.append(f".param tstop={t_end:.12g}")
+    for key, value in case.get("params", {}).items():
+        lines.append(f".param {key}={value:.12g}")
+
+    def source(element, node, rows):
+        lines.append(f"{element} {node} 0 pwl(")
+        for row in rows:
+            lines.append(f"+ {row}")
+        lines.append("+ )")
+
+    source("vphi_drive", "phi_drive", pin_rows(phi_levels, t_end))
+    source("vcmp_drive", "cmp_drive", pin_rows(cmp_levels, t_end))
+    source("vpd_drive", "pd_drive", pin_rows(pd_levels, t_end))
+
+    if "unit_current" in case:
+        current_rows = pwl_linear(case["current"], case["unit_current"], case["parameter"])
+    else:
+        rows = pwl_current(case["current"], case["relative"])
+        current_rows = [f"{t:.12g} {value:.9e}" for t, value in rows]
+    lines.append("* charge pump into the loop filter and its twin")
+    for element, node in (("icp", "vc"), ("icp_twin", "vc_twin")):
+        lines.append(f"{element} 0 {node} pwl(")
+        for row in current_rows:
+            lines.append(f"+ {row}")
+        lines.append("+ )")
+    start = "{vc}" if case["relative"] else f"{case['v_start']:.6g}"
+    lines.append(f".ic v(vc)={start} v(lf_mid)={start} v(vc_twin)={start} v(lf_mid_twin)={start}")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
+    expect = {
+        "generator": "benches/pattern.py",
+        "bench": name,
+        "t_end": t_end,
+        "pairs": [
+            {"t_fall": p["t_fall"], "t_rise": p["t_rise"], "t_next": p["t_next"], "t_due": p.get("t_due"),
+             "decides": p["decided_by"] is not None, "by": p["decided_by"],
+             "nominal_mv": 1e3 * p.get("nominal", 0.0)}
+            for p in case["pairs"]
+        ],
+        "pd": case["pd"],
+    }
+    expect.update(case.get("extra", {}))
+    (folder / f"{name}.json").write_text(json.dumps(expect, indent=1) + "\n")
+
+
+def pairs_to_phases(t_first, pairs, high=450e-9, low=550e-9, v_start=0.575):
+    """Sensor phase (PHI high) then reference phase (PHI low) for each (vs, vr)."""
+    phases = [(t_first, 1, v_start)]
+    t = t_first + high
+    for vs, vr in pairs:
+        phases[-1] = (phases[-1][0], 1, vs)
+        phases.append((t, 0, vr))
+        t += low
+        phases.append((t, 1, vs))
+        t += high
+    return phases, t
+
+
+def attach_nominal(case, phases):
+    for pair in case["pairs"]:
+        vs = vr = None
+        for start, level, target in phases:
+            if start < pair["t_fall"] and level == 1:
+                vs = target
+            if start == pair["t_fall"]:
+                vr = target
+        if vs is not None and vr is not None:
+            pair["nominal"] = vs - vr
+    return case
+
+
+def function_case():
+    # (vs, vr) pairs
+    plan = [
+        (0.505, 0.500),      # warm-up, the first pair after power-on
+        (0.600, 0.500),      # +100 mV
+        (0.5495, 0.5505),    # -1 mV after +100 mV
+        (0.400, 0.500),      # -100 mV
+        (0.4505, 0.4495),    # +1 mV after -100 mV
+        (0.750, 0.350),      # +400 mV, out of lock
+        (0.5495, 0.5505),    # -1 mV after +400 mV
+        (0.350, 0.750),      # -400 mV, out of lock
+        (0.5505, 0.5495),    # +1 mV after -400 mV
+        (0.700, 0.690),      # +10 mV, its CMP is missed
+        (0.690, 0.700),      # -10 mV, sensor sample stale, no decision
+        (0.800, 0.790),      # +10 mV, PD pulse inside its reference phase
+        (0.360, 0.370),      # -10 mV, the first pair decided after the PD pulse
+    ]
+    t_first = T_RAMP + 0.5e-6
+    phases, t_last = pairs_to_phases(t_first, plan)
+    cmp_times = []
+    missed = {10}
+    for index, (start, level, _target) in enumerate(phases):
+        pair_index = index // 2
+        if level == 1 and index > 0 and pair_index not in missed:
+            # the large pairs are decided late, so the pair after them tracks for the least time
+            delay = 8e-9 if pair_index % 2 else 40e-9
+            cmp_times.append(start + delay)
+    # PD pulse inside the reference phase of the +10 mV pair at 0.8 V
+    fall = phases[2 * 11 + 1][0]
+    pd_intervals = [(fall + 150e-9, fall + 250e-9)]
+    case = build("function", phases, cmp_times, pd_intervals, v_start=0.5,
+                 t_end=t_last + 100e-9,
+                 notes="pairs of both signs from 1 mV to 400 mV, a missed CMP and a PD pulse")
+    return attach_nominal(case, phases)
+
+
+def decision_case():
+    plan = [(0.0, 0.0)] + [(+0.5e-3, -0.5e-3), (-0.5e-3, +0.5e-3)] * 3
+    t_first = T_RAMP + 0.5e-6
+    phases, t_last = pairs_to_phases(t_first, plan, v_start=0.0)
+    cmp_times = [start + 20e-9 for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
+    case = build("decision", phases, cmp_times, [], v_start=0.0, relative=True, t_end=t_last + 50e-9,
+                 notes="alternating +1 and -1 mV pairs around the corner's vc")
+    case["extra"] = {"timing": True}
+    return attach_nominal(case, phases)
+
+
+CMP_PERIOD = 20e-9
+CMP_HIGH = 5e-9
+
+
+def free_running(t_first, pairs, v_start):
+    """Phases launched on falls of a free 50 MHz CMP, 460 ns high and 540 ns low."""
+    phases, t_last = pairs_to_phases(t_first, pairs, high=460e-9, low=540e-9, v_start=v_start)
+    return phases, t_last, [(t_first - CMP_HIGH, t_last + 100e-9, CMP_PERIOD)]
+
+
+def kickback_case():
+    # in lock: +1 mV and -1 mV pairs around the corner's vc, three warm-up pairs first
+    plan = [(+0.5e-3, -0.5e-3), (-0.5e-3, +0.5e-3)] * 3
+    t_first = T_RAMP + 0.5e-6
+    phases, t_last = pairs_to_phases(t_first, plan, v_start=0.0)
+    cmp_times = [start + 20e-9 for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
+    case = build("kickback", phases, cmp_times, [], v_start=0.0, relative=True, t_end=t_last,
+                 notes="pairs in lock at the corner's vc, the last three measured against the twin")
+    case["params"] = {"t_measure_from": phases[6][0] - 10e-9, "t_measure_to": t_last}
+    return attach_nominal(case, phases)
+
+
+def wake_case():
+    """Sleeps with a window armed, released at two CMP phases, both polarities, and the special cases.
+
+    CMP runs free through every sleep and its release, and gives one pulse a pair elsewhere,
+    15 ns after the PHI rise, on the same 20 ns grid.
+    """
+    held = 1e-3
+    plan = [(0.55, 0.55 - held), (0.55 - held, 0.55)] * 7
+    t_first = T_RAMP + 0.5e-6 + CMP_HIGH
+    phases, t_last = pairs_to_phases(t_first, plan, high=460e-9, low=540e-9, v_start=0.55)
+    rises = [start for start, level, _t in phases if level == 1]
+    grid_start = t_first - CMP_HIGH
+    pd_intervals, armed, bursts = [], [], []
+
+    def burst(t_from, t_to):
+        first = grid_start + math.ceil((t_from - grid_start) / CMP_PERIOD) * CMP_PERIOD
+        bursts.append((first, t_to, CMP_PERIOD))
+
+    # PD 5 ns after an armed pair end, 1 us long, released 2 ns after a CMP rise (a +1 mV pair)
+    # and 12 ns after one (a -1 mV pair); the pair after a wake-up is void, so sleeps are three
+    # pairs apart
+    for pair_end, offset in ((rises[2], 2e-9), (rises[5], 12e-9)):
+        release = pair_end + 1e-6 + 15e-9 + offset
+        pd_intervals.append((pair_end + 5e-9, release))
+        armed.append((pair_end, release))
+
+    # a wake-up decision 20 ns before a PHI fall: the sample that C_S starts then is void
+    pair_end = rises[8]
+    release = pair_end + 1e-6 + 460e-9 - T_WAKE - T_DECIDE - 20e-9
+    pd_intervals.append((pair_end + 5e-9, release))
+    armed.append((pair_end, release))
+
+    # a sleep entered with READY high and no window armed
+    pd_intervals.append((rises[11] + 200e-9, rises[11] + 1.2e-6))
+
+    for rise, fall in pd_intervals:
+        burst(rise - 40e-9, fall + 60e-9)
+    singles = [rise + 15e-9 for rise in rises[1:]]
+    singles = [t for t in singles if not any(t_from - 20e-9 <= t <= t_to + 20e-9 for t_from, t_to, _p in bursts)]
+    case = build("wake", phases, singles, pd_intervals, free_cmp=bursts, v_start=0.55,
+                 t_end=t_last + 50e-9, notes="sleeps of 1 us with PHI and CMP running")
+    case = attach_nominal(case, phases)
+    nominal = {pair["t_rise"]: pair["nominal"] for pair in case["pairs"]}
+    case["extra"] = {"wake": [{"t_release": release, "held_mv": nominal[pair_end] * 1e3, "limit": 200e-9}
+                              for pair_end, release in armed]}
+    return case
+
+
+def pdcurrent_case():
+    plan = [(0.55, 0.549), (0.549, 0.55)]
+    t_first = T_RAMP + 0.5e-6 + CMP_HIGH
+    phases, t_last, free_cmp = free_running(t_first, plan + [(0.55, 0.55)] * 3, 0.55)
+    t_sleep = phases[5][0] + 100e-9
+    case = build("pdcurrent", phases, [], [(t_sleep, t_last + 1e-6)], free_cmp=free_cmp, v_start=0.55,
+                 t_end=t_last, notes="power-down with PHI and CMP running")
+    case["params"] = {"t_measure_from": t_sleep + 1e-6, "t_measure_to": t_sleep + 3e-6}
+    return attach_nominal(case, phases)
+
+
+def power_case():
+    plan = [(0.55, 0.549), (0.549, 0.55)] * 2
+    t_first = T_RAMP + 0.5e-6 + CMP_HIGH
+    phases, t_last, free_cmp = free_running(t_first, plan, 0.55)
+    case = build("power", phases, [], [], free_cmp=free_cmp, v_start=0.55, t_end=t_last,
+                 notes="a free 50 MHz CMP and a 1 MHz PHI")
+    case["params"] = {"t_measure_from": phases[4][0], "t_measure_to": phases[8][0]}
+    return attach_nominal(case, phases)
+
+
+def offset_case():
+    """One pair after power-on whose held difference is the deck's parameter dheld (in volts)."""
+    t_first = T_RAMP + 0.5e-6
+
+    def plan(held):
+        phases, t_last = pairs_to_phases(t_first, [(held / 2, -held / 2)], v_start=0.0)
+        cmp_times = [phases[-1][0] + 20e-9]
+        return build("offset", phases, cmp_times, [], v_start=0.0, relative=True, t_end=phases[-1][0] + 60e-9,
+                     notes="one pair after power-on, held difference dheld around the corner's vc"), phases
+
+    case, phases = plan(0.0)
+    unit, _ = plan(1.0)
+    case["unit_current"] = unit["current"]
+    case["parameter"] = "dheld"
+    case["params"] = {"t_read": phases[-1][0] + 50e-9}
+    return attach_nominal(case, phases)
+
+
+def all_cases():
+    return [function_case(), decision_case(), kickback_case(), wake_case(), pdcurrent_case(), power_case(),
+            offset_case()]
+
+
+def main(argv):
+    folder = Path(argv[0]) if argv else CASES
+    for case in all_cases():
+        write_case(case, folder)
+        decided = sum(1 for p in case["pairs"] if p["decided_by"])
+        print(f"{case['name']}: {len(case['pairs'])} pairs, {decided} decisions expected")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,237 @@
+.subckt tl_seq_inv VDD VSS a y
+xn y a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small logic gate, leakage before speed
+xp y a VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; l 0.2 um leaks 4x less than 0.13 um at ff 105 C
+.ends tl_seq_inv
+
+.subckt tl_seq_nand2 VDD VSS a b y
+xna y a mid VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two at the inverter width, its fall is not timed
+xnb mid b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two at the inverter width, its fall is not timed
+xpa y a VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+xpb y b VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+.ends tl_seq_nand2
+
+.subckt tl_seq_nand3 VDD VSS a b c y
+xna y a m1 VSS sg13_lv_nmos w=0.45u l=0.13u ; stack of three, 1.5x to keep the fall near the inverter
+xnb m1 b m2 VSS sg13_lv_nmos w=0.45u l=0.13u ; stack of three
+xnc m2 c VSS VSS sg13_lv_nmos w=0.45u l=0.13u ; stack of three
+xpa y a VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+xpb y b VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+xpc y c VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+.ends tl_seq_nand3
+
+.subckt tl_seq_nor2 VDD VSS a b y
+xna y a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xnb y b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xpa mid a VDD VDD sg13_lv_pmos w=1.2u l=0.2u ; stack of two at twice the width, rises as fast as the inverter
+xpb y b mid VDD sg13_lv_pmos w=1.2u l=0.2u ; stack of two at twice the width, rises as fast as the inverter
+.ends tl_seq_nor2
+
+.subckt tl_seq_nor3 VDD VSS a b c y
+xna y a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xnb y b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xnc y c VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xpa m1 a VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; slow stacked rise is harmless here
+xpb m2 b m1 VDD sg13_lv_pmos w=0.6u l=0.2u ; slow stacked rise is harmless here
+xpc y c m2 VDD sg13_lv_pmos w=0.6u l=0.2u ; slow stacked rise is harmless here
+.ends tl_seq_nor3
+
+.subckt tl_seq_aoi21 VDD VSS a1 a2 b y
+xna1 y a1 mid VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two, latch feedback needs no speed
+xna2 mid a2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two, latch feedback needs no speed
+xnb y b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xpa1 top a1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+xpa2 top a2 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+xpb y b top VDD sg13_lv_pmos w=0.6u l=0.2u ; as the inverter
+.ends tl_seq_aoi21
+
+.subckt tl_seq_pass VDD VSS a y on on_n
+xn y on a VSS sg13_lv_nmos w=0.3u l=0.13u ; drives one gate input only
+xp y on_n a VDD sg13_lv_pmos w=0.3u l=0.13u ; drives one gate input only
+.ends tl_seq_pass
+
+* edge-triggered flag, both latches cleared by r
+.subckt tl_seq_dffr VDD VSS d ck r q
+xck VDD VSS ck clock_n tl_seq_inv
+xckd VDD VSS clock_n clock tl_seq_inv
+xrn VDD VSS r r_n tl_seq_inv
+xm1 VDD VSS d master clock_n clock tl_seq_pass
+xm2 VDD VSS master r_n master_q tl_seq_nand2
+xm3 VDD VSS master_q master_f tl_seq_inv
+xm4 VDD VSS master_f master clock clock_n tl_seq_pass
+xs1 VDD VSS master_q slave clock clock_n tl_seq_pass
+xs2 VDD VSS slave r q tl_seq_nor2
+xs3 VDD VSS q slave_f tl_seq_inv
+xs4 VDD VSS slave_f slave clock_n clock tl_seq_pass
+.ends tl_seq_dffr
+
+* non-inverting delay, about 0.25 ns at typical
+.subckt tl_seq_slow VDD VSS a y
+xn1a mid a n1 VSS sg13_lv_nmos w=0.3u l=0.13u ; stacked pull-down slows the edge without the leakage of a long NMOS
+xn1b n1 a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; stacked pull-down slows the edge without the leakage of a long NMOS
+xp1 mid a VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; long PMOS matches the stacked pull-down
+xn2a y mid n2 VSS sg13_lv_nmos w=0.3u l=0.13u ; second stage as the first
+xn2b n2 mid VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; second stage as the first
+xp2 y mid VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; second stage as the first
+xcw mid VSS cparasitic c=1f ; local wire between the stages
+.ends tl_seq_slow
+
+* switch control and complement, the complement leads on both edges
+.subckt tl_seq_drive VDD VSS on ctl ctl_n
+xnb ctl_n on VSS VSS sg13_lv_nmos w=1u l=0.13u ; 40 fF of gate and wire in about 60 ps
+xpb ctl_n on VDD VDD sg13_lv_pmos w=2u l=0.2u ; 40 fF of gate and wire in about 60 ps
+xns mid on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; skew stage kept small so the pair stays within 30 ps
+xps mid on VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; skew stage kept small so the pair stays within 30 ps
+xnd ctl mid VSS VSS sg13_lv_nmos w=1u l=0.13u ; 40 fF of gate and wire in about 60 ps
+xpd ctl mid VDD VDD sg13_lv_pmos w=2u l=0.2u ; 40 fF of gate and wire in about 60 ps
+.ends tl_seq_drive
+
+.subckt tl_seq VDD VSS PHI CMP PD AWAKE OUTP OUTN ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY
+
+* power-on reset
+xporc por_cap VSS VDD VDD sg13_lv_pmos w=0.15u l=3u ; weak charger, holds por_cap low during a 1 us ramp
+xporm VSS por_cap cap_cmim w=12u l=12u ; 0.22 pF sets the reset release after a fast ramp
+xporw por_cap VSS cparasitic c=2.9f ; bottom plate, 0.02 fF/um2 of the 144 um2 MIM
+xpsn por_sense por_cap VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak pull-down puts the trip high on the ramp
+xpsp por_sense por_cap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; strong pull-up keeps the reset asserted
+xpor1 VDD VSS por_sense por_n tl_seq_inv
+xpor2 VDD VSS por_n por tl_seq_inv
+
+* pin buffers
+xphin VDD VSS PHI phi_n tl_seq_inv
+xpdb1 VDD VSS PD pd_n tl_seq_inv
+xpdb2 VDD VSS pd_n pd tl_seq_inv
+xawb VDD VSS AWAKE awake_n tl_seq_inv
+xaw VDD VSS awake_n pd awake tl_seq_nor2
+xasl VDD VSS awake asleep tl_seq_inv
+xenn EN pd VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; 15 fF of preamp enable, edge speed uncritical
+xenp EN pd VDD VDD sg13_lv_pmos w=1.2u l=0.2u ; 15 fF of preamp enable, edge speed uncritical
+
+* freeze and its stretched copy
+* the flags stay clear for about 0.8 ns after freeze falls, so the phase jump at release is never counted
+xfrz VDD VSS freeze window asleep freeze_n tl_seq_aoi21
+xfrzi VDD VSS freeze_n freeze tl_seq_inv
+xfd1 VDD VSS freeze freeze_d1 tl_seq_slow
+xfd2 VDD VSS freeze_d1 freeze_d2 tl_seq_slow
+xfd3 VDD VSS freeze_d2 freeze_late tl_seq_slow
+xhold VDD VSS freeze freeze_late hold_n tl_seq_nor2
+xholdi VDD VSS hold_n hold tl_seq_inv
+xclr VDD VSS hold_n por_n clear tl_seq_nand2
+
+* internal phase
+xphl1 VDD VSS phi_n phase_store freeze_n freeze tl_seq_pass
+xphl2 VDD VSS phase_store phase tl_seq_inv
+xphl3 VDD VSS phase phase_f tl_seq_inv
+xphl4 VDD VSS phase_f phase_store freeze freeze_n tl_seq_pass
+xph0n VDD VSS phase phase0_n tl_seq_inv
+xph0 VDD VSS phase0_n phase0 tl_seq_inv
+xph1n VDD VSS phase0 phase1_n tl_seq_inv
+xph1 VDD VSS phase1_n phase1 tl_seq_inv
+xph2n VDD VSS phase1 phase2_n tl_seq_inv
+xph2 VDD VSS phase2_n phase2 tl_seq_inv
+
+* valid flags
+xvs VDD VSS VDD phase2 clear valid_s tl_seq_dffr
+xvr VDD VSS VDD phase2_n clear valid_r tl_seq_dffr
+xpair VDD VSS valid_s valid_r pair_n tl_seq_nand2
+
+* window
+* armed closes on phase1 and the flags move on phase2, so a flag set by this edge counts from the next one
+xarm1 VDD VSS pair_n armed_store phase2_n phase1 tl_seq_pass
+xarm2 VDD VSS armed_store done por armed tl_seq_nor3
+xarm3 VDD VSS armed armed_n tl_seq_inv
+xarm4 VDD VSS armed_n armed_store phase1 phase2_n tl_seq_pass
+xwin VDD VSS phase0 armed window_n tl_seq_nand2
+xwini VDD VSS window_n window tl_seq_inv
+
+* phase requests
+* tracking of C_S is decided from armed, which settled before the edge, so ST never closes at a rise that arms the window
+xreqs VDD VSS phase0 armed_n hold_n track_s_n tl_seq_nand3
+xreqr VDD VSS phase0 hold track_r tl_seq_nor2
+
+* non-overlap interlock
+xsbc VDD VSS SB sb_clear tl_seq_inv
+xrbc VDD VSS RB rb_clear tl_seq_inv
+xxc VDD VSS X x_clear tl_seq_inv
+xdp1 VDD VSS P p_wait tl_seq_inv
+xdp2 VDD VSS p_wait p_late tl_seq_inv
+xpc VDD VSS P p_late p_clear tl_seq_nor2
+xdj1 VDD VSS J j_wait tl_seq_inv
+xdj2 VDD VSS j_wait j_late tl_seq_inv
+
+* sensor capacitor switches
+xst1 VDD VSS rb_clear x_clear P st_free_n tl_seq_nand3
+xst2 VDD VSS track_s_n st_free_n st_on tl_seq_nor2
+xst3 VDD VSS st_on st_late tl_seq_slow
+xsb1 VDD VSS st_on st_late sb_on_n tl_seq_nor2
+xsb2 VDD VSS sb_on_n sb_on tl_seq_inv
+xstd VDD VSS st_on ST STB tl_seq_drive
+xsbd VDD VSS sb_on SB SBB tl_seq_drive
+
+* reference capacitor switches
+xrt1 VDD VSS track_r sb_clear x_clear rt_on_n tl_seq_nand3
+xrt2 VDD VSS rt_on_n rt_on tl_seq_inv
+xrt3 VDD VSS rt_on rt_late tl_seq_slow
+xrb1 VDD VSS rt_on rt_late rb_on_n tl_seq_nor2
+xrb2 VDD VSS rb_on_n rb_on tl_seq_inv
+xrtd VDD VSS rt_on RT RTB tl_seq_drive
+xrbd VDD VSS rb_on RB RBB tl_seq_drive
+
+* short, join and park switches
+xx1 VDD VSS window sb_clear rb_clear x_on_n tl_seq_nand3
+xx2 VDD VSS x_on_n x_on tl_seq_inv
+xj1 VDD VSS window p_clear j_on_n tl_seq_nand2
+xj2 VDD VSS j_on_n j_on tl_seq_inv
+xp1 VDD VSS window j_late p_on tl_seq_nor2
+xxd VDD VSS x_on X XB tl_seq_drive
+xjd VDD VSS j_on J JB tl_seq_drive
+xpd VDD VSS p_on P PB tl_seq_drive
+
+* decision detect
+xdonp1 done OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.2u ; weak pull-up ignores the common-mode dip of both outputs
+xdonp2 done OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.2u ; weak pull-up ignores the common-mode dip of both outputs
+xdonn1 done OUTP done_mid VSS sg13_lv_nmos w=0.6u l=0.13u ; strong stack holds done low until one output is near ground
+xdonn2 done_mid OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; strong stack holds done low until one output is near ground
+xdonw done VSS cparasitic c=2f ; wire to the window latch and ready gate
+
+* compare arm latch, open while CMP is low
+xcmpa VDD VSS CMP awake cmp_open tl_seq_nand2
+xcmpi VDD VSS cmp_open cmp_open_n tl_seq_inv
+xarmd VDD VSS window awake freeze_n arm_d_n tl_seq_nand3
+xal1 VDD VSS arm_d_n arm_store cmp_open cmp_open_n tl_seq_pass
+xal2 VDD VSS arm_store por arm tl_seq_nor2
+xal3 VDD VSS arm arm_f tl_seq_inv
+xal4 VDD VSS arm_f arm_store cmp_open_n cmp_open tl_seq_pass
+xaw1 VDD VSS arm window armw_n tl_seq_nand2
+xaw2 VDD VSS armw_n armw tl_seq_inv
+xwake VDD VSS freeze awake window wake_fire_n tl_seq_nand3
+
+* latch clock
+xgn1 cmp_fire_n CMP gate_mid VSS sg13_lv_nmos w=2u l=0.13u ; CMP side at the output for the fastest fall, part of the 0.2 ns budget
+xgn2 gate_mid armw VSS VSS sg13_lv_nmos w=2u l=0.13u ; static enable, sized with the CMP device
+xgp1 cmp_fire_n CMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; rise only ends the clock, small to load the pin less
+xgp2 cmp_fire_n armw VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; rise only ends the clock, small to load the pin less
+xgw cmp_fire_n VSS cparasitic c=2f ; short wire into the clock driver
+xcln1 CLKL cmp_fire_n clk_mid VSS sg13_lv_nmos w=3u l=0.13u ; falling clock resets the latch, 30 fF in about 50 ps
+xcln2 clk_mid wake_fire_n VSS VSS sg13_lv_nmos w=3u l=0.13u ; falling clock resets the latch, 30 fF in about 50 ps
+xclp1 CLKL cmp_fire_n VDD VDD sg13_lv_pmos w=6u l=0.13u ; 30 fF of latch clock in 0.1 ns at slow_cold
+xclp2 CLKL wake_fire_n VDD VDD sg13_lv_pmos w=2u l=0.13u ; wake-up firing has no timing budget
+
+* ready, set by the decision and cleared by a new window or sleep
+xkeep VDD VSS asleep por keep tl_seq_nor2
+xdgp1 dec_n keep VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; latch gate, as the inverter
+xdgp2 dec_n done dec_top VDD sg13_lv_pmos w=0.6u l=0.2u ; latch gate, as the inverter
+xdgp3 dec_top decided VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; latch gate, as the inverter
+xdgp4 dec_top window_n VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; latch gate, as the inverter
+xdgn1 dec_n keep dec_low VSS sg13_lv_nmos w=0.3u l=0.13u ; latch gate, as the inverter
+xdgn2 dec_low done VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; latch gate, as the inverter
+xdgn3 dec_low decided dec_hold VSS sg13_lv_nmos w=0.3u l=0.13u ; latch gate, as the inverter
+xdgn4 dec_hold window_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; latch gate, as the inverter
+xdeci VDD VSS dec_n decided tl_seq_inv
+xdd1 VDD VSS decided dec_d1 tl_seq_slow
+xdd2 VDD VSS dec_d1 dec_d2 tl_seq_slow
+xdd3 VDD VSS dec_d2 decided_late tl_seq_slow
+xrdy VDD VSS decided decided_late ready_n tl_seq_nand2
+xrdn READY ready_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; a cell input and 10 fF of pin wire
+xrdp READY ready_n VDD VDD sg13_lv_pmos w=1.2u l=0.2u ; a cell input and 10 fF of pin wire
+
+.ends tl_seq

@@ -1,0 +1,40 @@
+.subckt tl_srlatch VDD VSS SET_B RESET_B Q QB
+
+* input inverters
+* The StrongARM outputs drive only these inverters, whose outputs start low in
+* every cycle. A NAND latch on SET_B and RESET_B loads them by its held state
+* and gave a decision memory above 0.3 mV at the StrongARM input.
+xmpis set SET_B VDD VDD sg13_lv_pmos w=2u l=0.13u ; equal widths put the threshold low, so the loser dip to 0.5 V is ignored
+xmnis set SET_B VSS VSS sg13_lv_nmos w=2u l=0.13u ; equal widths put the threshold low, so the loser dip to 0.5 V is ignored
+xmpir reset RESET_B VDD VDD sg13_lv_pmos w=2u l=0.13u ; same as the set side
+xmnir reset RESET_B VSS VSS sg13_lv_nmos w=2u l=0.13u ; same as the set side
+
+* nor latch
+xmp1a p1 set VDD VDD sg13_lv_pmos w=3u l=0.13u ; series pair only restores the held state
+xmp1b qbi qi p1 VDD sg13_lv_pmos w=3u l=0.13u ; late input next to the output
+xmn1a qbi set VSS VSS sg13_lv_nmos w=3u l=0.13u ; fast fall of qbi sets the latch
+xmn1b qbi qi VSS VSS sg13_lv_nmos w=3u l=0.13u ; feedback, equal to the set device
+xmp2a p2 reset VDD VDD sg13_lv_pmos w=3u l=0.13u ; mirror of the set side
+xmp2b qi qbi p2 VDD sg13_lv_pmos w=3u l=0.13u ; mirror of the set side
+xmn2a qi reset VSS VSS sg13_lv_nmos w=3u l=0.13u ; mirror of the set side
+xmn2b qi qbi VSS VSS sg13_lv_nmos w=3u l=0.13u ; mirror of the set side
+
+* output gates
+* Q and QB are copies of the latch gates rather than inverters after them, so a
+* falling RESET_B reaches Q through two gates instead of four.
+xmp3a p3 reset VDD VDD sg13_lv_pmos w=6u l=0.13u ; series pull-up drives a cell input and 10 fF
+xmp3b Q qbi p3 VDD sg13_lv_pmos w=6u l=0.13u ; series pull-up drives a cell input and 10 fF
+xmn3a Q reset VSS VSS sg13_lv_nmos w=2u l=0.13u ; single device pull-down for the same load
+xmn3b Q qbi VSS VSS sg13_lv_nmos w=2u l=0.13u ; single device pull-down for the same load
+xmp4a p4 set VDD VDD sg13_lv_pmos w=6u l=0.13u ; same as Q so both latch nodes see one load
+xmp4b QB qi p4 VDD sg13_lv_pmos w=6u l=0.13u ; same as Q so both latch nodes see one load
+xmn4a QB set VSS VSS sg13_lv_nmos w=2u l=0.13u ; same as Q so both latch nodes see one load
+xmn4b QB qi VSS VSS sg13_lv_nmos w=2u l=0.13u ; same as Q so both latch nodes see one load
+
+* wire loads
+xcw1 qi VSS cparasitic c=1f ; latch cross wiring
+xcw2 qbi VSS cparasitic c=1f ; latch cross wiring
+xcw3 set VSS cparasitic c=1f ; inverter to three gates
+xcw4 reset VSS cparasitic c=1f ; inverter to three gates
+
+.ends

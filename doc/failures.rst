@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each failure met while the blocks were built, with its cause and the fix that is in
+the design now. Figures are from schematic simulations of the block named.
+
+Latches
+-------
+
+SR latch loading gave the StrongARM a memory
+   A NAND SR latch placed directly on the StrongARM outputs loaded each output
+   according to the state it held, so the StrongARM favoured its last decision by 3 to
+   10 mV, and -0.3, -1 and -3 mV were decided wrongly after a positive decision. Moving
+   the input device of the NAND to the bottom of its stack reversed the memory, which
+   then favoured a toggle. Fix: each StrongARM output drives only an inverter, whose
+   load does not depend on the held state, and a NOR latch follows. The residual memory
+   is 0.024 mV at the StrongARM input.
+
+NAND latch fought the losing output's dip
+   Both StrongARM outputs fall to about 0.5 to 0.6 V before they separate. The NAND
+   pull-ups half turned on and fought, and the latch node moved 218 ps after the
+   StrongARM output crossed 50 % at typical. Fix: input inverters whose switching point
+   sits below the dip, and Q and QB taken from copies of the latch gates, so Q is at
+   most three stages from the StrongARM output.
+
+Slow falling DOUT through inverters after the latch
+   Q buffered by inverters after the latch nodes took four stages, with a series PMOS
+   pull-up, on a falling edge and was about 150 ps slower than a rising one at
+   slow_cold. Fix: the copied output gates above, with the late input next to the
+   output.
+
+Test input changed too late before the latch clock
+   With 160 fF on each latch input, a 100 mV step applied 5 ns before the clock left
+   0.2 mV unsettled (a 0.8 ns time constant), which looked like latch memory. Fix in the
+   block test: the inputs change right after the clock falls.
+
+Sampler
+-------
+
+Top-plate switch feedthrough reached VC
+   A top-plate switch of 4 um NMOS and 20 um PMOS put 0.8 mV on VC when it opened,
+   because its unequal gate feedthrough crossed C_S while S_SB was still closed. Fix:
+   equal 14 um devices, whose feedthrough cancels.
+
+Bottom-plate switch injection at the low end of VC
+   At the fast corner and VC = 0.35 V only the NMOS of the 20 um bottom switch
+   conducts, and it released 0.75 mV of channel charge into VC when it opened. Fix:
+   half-size dummy devices on VC, driven in antiphase, which absorb the charge (0.14 mV
+   left).
+
+Bias and VCM
+------------
+
+A scaled VCM replica remembered the last pair
+   The first replica was a quarter-scale copy of a preamplifier half. Its output
+   impedance is its load (20 kOhm), so the top-plate charge of a capacitor that starts
+   tracking after a 400 mV pair moved VCM with a 140 ns time constant and left 2.4 mV
+   of error at the next sample. Fix: a full-size replica (80 uA, 5 kOhm) with 2 pF of
+   decoupling, which leaves 0.10 mV. The active power budget carries the extra current.
+
+A large bias reservoir slowed the wake-up
+   A reservoir of 2.4 to 4.7 pF on the bias diode, meant to restore VBN by charge
+   sharing at release, made the tail current's final approach slow, because its time
+   constant is the reservoir over the diode's gm. Fix: 390 fF, which settles the tail
+   to 1 % within 20 ns at the fast corner.
+
+Wake timer too long
+   The first wake timer gave 32 ns at typical, which would have passed 35 ns at the
+   slow corner. Fix: the timing resistor cut to 32 kOhm (23.7 ns at typical, 30.8 ns
+   at slow).
+
+Benches
+-------
+
+Transient limited to 50 ps steps
+   A `.tran 50p` line also caps ngspice's largest step at 50 ps, and the function bench
+   had not finished 19 us after 15 minutes. Fix: a 1 ns print step with a 10 ns largest
+   step, which lets the step follow the activity (65 s for the function bench at
+   typical).
+
+Charge-pump step planned inside the sampling edge
+   The stimulus generator merged planning points that were closer than the current's
+   edges, and one merge moved the start of a phase's charge-pump step 0.5 ns ahead of
+   the PHI edge. VC had moved by several millivolts when the capacitor was sampled, and
+   the held differences missed their nominal values by up to 6 mV. Fix: no charge-pump
+   change between 1 ns before and 1.5 ns after any PHI edge, and each phase's step
+   starts 3 ns after its edge.
+
+Latch decision stepped over at wake-up
+   With ngspice's default trapezoidal step control, the StrongARM fired by AWAKE (an
+   internal edge with no breakpoint) was crossed in a single 1 ns step, and the
+   regeneration was resolved by numerical error: two of three first decisions after
+   wake-up came out wrong on 1 mV, in both directions. Fix: gear integration with
+   trtol=1 for every bench, which resolves the regeneration and agrees within 0.15 ns
+   with a run at reltol=1e-4.

@@ -1,0 +1,173 @@
+import pytest
+
+import decisions
+
+VDD = 1.2
+STEP = 0.1e-9
+
+
+def square(edges, t):
+    """Level at t of a signal that toggles at each listed time, starting low."""
+    return sum(1 for edge in edges if edge <= t) % 2
+
+
+def write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_of, t_end, header=None, drop_rows=False):
+    names = header or ["time", "v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)"]
+    phi_edges = []
+    for pair in pairs:
+        phi_edges += [pair["t_fall"] - 500e-9, pair["t_fall"]]
+    phi_edges.append(pairs[-1]["t_rise"])
+    cmp_edges = []
+    for rise in cmp_rises:
+        cmp_edges += [rise, rise + 5e-9]
+    rows = [" ".join(names)]
+    t = 0.0
+    while t <= t_end:
+        if not (drop_rows and len(rows) == 10):
+            values = [t, VDD, VDD * square(phi_edges, t), VDD * square(cmp_edges, t), 0.0,
+                      vc_of(t), VDD * square(dout_flips, t), VDD * square(ready_edges, t)]
+            rows.append(" ".join(f"{v:.6e}" for v in values[:len(names)]))
+        t += STEP
+    path.write_text("\n".join(rows) + "\n")
+
+
+def pattern(pairs):
+    return {"pairs": pairs}
+
+
+def make_pairs():
+    # three pairs: +1 mV, -1 mV, +1 mV; sensor phase 500 ns, reference phase 500 ns
+    pairs = []
+    for n, nominal in enumerate((1.0, -1.0, 1.0)):
+        t_fall = 1.0e-6 + n * 1.0e-6
+        pairs.append({"t_fall": t_fall, "t_rise": t_fall + 0.5e-6, "t_next": t_fall + 1.5e-6,
+                      "t_due": t_fall + 0.5e-6 + 220e-9, "decides": True, "by": "cmp", "nominal_mv": nominal})
+    return pairs
+
+
+def vc_for(pairs):
+    def vc(t):
+        for pair in pairs:
+            if pair["t_fall"] - 500e-9 <= t < pair["t_fall"] + 1e-9:
+                return 0.5 + pair["nominal_mv"] * 1e-3
+            if pair["t_fall"] + 1e-9 <= t < pair["t_rise"] + 1e-9:
+                return 0.5
+        return 0.5
+    return vc
+
+
+def run(tmp_path, pairs, dout_flips, ready_edges, cmp_rises, **options):
+    path = tmp_path / "wave.dat"
+    write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_for(pairs), 4.0e-6, **options)
+    return decisions.judge(decisions.Waveform(path), pattern(pairs))
+
+
+def good_timeline(pairs, delays=(1.5e-9, 1.5e-9, 1.5e-9)):
+    cmp_rises = [p["t_rise"] + 20e-9 for p in pairs]
+    # dout: 1, 0, 1 after each cmp; ready low from power-on, then low at each pair end
+    # and high again 1 ns after dout
+    dout_flips = [c + d for c, d in zip(cmp_rises, delays)]
+    ready_edges = []
+    for pair, flip in zip(pairs, dout_flips):
+        if ready_edges:
+            ready_edges.append(pair["t_rise"] + 0.5e-9)
+        ready_edges.append(flip + 1e-9)
+    return cmp_rises, dout_flips, ready_edges
+
+
+def test_known_answer(tmp_path):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    result = run(tmp_path, pairs, dout_flips, ready_edges, cmp_rises)
+    assert result["errors"] == 0
+    assert result["decisions"] == 3
+    assert max(result["decision_times"]) == pytest.approx(1.5e-9, abs=0.06e-9)
+
+
+def test_wrong_sign_is_counted(tmp_path):
+    pairs = make_pairs()
+    pairs[1]["nominal_mv"] = 1.0     # the stimulus now holds +1 mV where dout goes to 0
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    result = run(tmp_path, pairs, dout_flips, ready_edges, cmp_rises)
+    assert result["wrong"] == 1
+    assert result["errors"] == 1
+
+
+def test_falling_ready_is_no_decision(tmp_path):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    # ready inverted: its rises come at the pair ends, before dout has the new bit
+    result = run(tmp_path, pairs, dout_flips, [1e-12] + ready_edges, cmp_rises)
+    assert result["missing"] == 1
+    assert result["wrong"] == 2
+    assert result["extra"] == 1
+    assert result["errors"] == 4
+
+
+def test_extra_ready_rise(tmp_path):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    ready_edges += [3.3e-6, 3.31e-6]
+    result = run(tmp_path, pairs, dout_flips, sorted(ready_edges), cmp_rises)
+    assert result["extra"] == 1
+    assert result["errors"] == 1
+
+
+def test_late_decision_is_missing(tmp_path):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    pairs[1]["t_due"] = pairs[1]["t_rise"] + 10e-9
+    result = run(tmp_path, pairs, dout_flips, ready_edges, cmp_rises)
+    assert result["missing"] == 1
+    assert result["errors"] == 1
+
+
+def test_planned_silence_with_ready_is_extra(tmp_path):
+    pairs = make_pairs()
+    pairs[2]["decides"] = False
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    result = run(tmp_path, pairs, dout_flips, ready_edges, cmp_rises)
+    assert result["extra"] == 1
+
+
+@pytest.mark.parametrize("delays", [(1.2e-9, 1.7e-9, 1.2e-9), (1.7e-9, 1.2e-9, 1.7e-9)])
+def test_worst_decision_time_in_both_orders(tmp_path, delays):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs, delays)
+    result = run(tmp_path, pairs, dout_flips, ready_edges, cmp_rises)
+    assert result["errors"] == 0
+    assert max(result["decision_times"]) == pytest.approx(1.7e-9, abs=0.06e-9)
+
+
+def test_missing_column_fails(tmp_path):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    path = tmp_path / "wave.dat"
+    header = ["time", "v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)"]
+    write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_for(pairs), 1e-6, header=header)
+    with pytest.raises(decisions.WaveformError):
+        decisions.Waveform(path)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(vdd) v(phi) v(cmp) v(pd) v(vc) v(dout) v(ready)\n0 1.2 0 0 0 0.5 0 0\n1e-9 1.2 0 x 0 0.5 0 0\n")
+    with pytest.raises(decisions.WaveformError):
+        decisions.Waveform(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(vdd) v(phi) v(cmp) v(pd) v(vc) v(dout) v(ready)\n0 1.2 0 0 0 0.5 0 0\n1e-9 1.2 0 0 0\n")
+    with pytest.raises(decisions.WaveformError):
+        decisions.Waveform(path)
+
+
+def test_missing_file_exits_nonzero(tmp_path, capsys):
+    assert decisions.main(["function", str(tmp_path / "absent.dat")]) == 2
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_no_signoff_dir_exits_nonzero(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert decisions.main(["function"]) == 2
