@@ -1,6 +1,6 @@
 * supplies, with the bias current fed from its own rail so vdd carries the macro alone
-vdd vdd 0 pwl(0 0 1u {vdd})
-vbias_supply bias_supply 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vbias_supply bias_supply 0 pwl(0 0 {t_ramp} {vdd})
 ibias bias_supply ibias 10u
 
 * pins through 1 kOhm from the drivers of the stimulus
