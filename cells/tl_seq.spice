@@ -75,14 +75,19 @@ xp2 y mid VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; second stage as the first
 xcw mid VSS cparasitic c=1f ; local wire between the stages
 .ends tl_seq_slow
 
-* switch control and complement, the complement leads on both edges
+* switch control and complement through matched paths
+* the sampler's gates and their antiphase dummies cancel feedthrough into VC only if
+* ctl and ctl_n cross together with equal slopes, so the complement passes an always-on
+* pass gate where the control passes an inverter, and each output pulls up as hard as it pulls down
 .subckt tl_seq_drive VDD VSS on ctl ctl_n
-xnb ctl_n on VSS VSS sg13_lv_nmos w=1u l=0.13u ; 40 fF of gate and wire in about 60 ps
-xpb ctl_n on VDD VDD sg13_lv_pmos w=2u l=0.2u ; 40 fF of gate and wire in about 60 ps
-xns mid on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; skew stage kept small so the pair stays within 30 ps
-xps mid on VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; skew stage kept small so the pair stays within 30 ps
-xnd ctl mid VSS VSS sg13_lv_nmos w=1u l=0.13u ; 40 fF of gate and wire in about 60 ps
-xpd ctl mid VDD VDD sg13_lv_pmos w=2u l=0.2u ; 40 fF of gate and wire in about 60 ps
+xns on_n on VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; split inverter, delay matched to the pass gate
+xps on_n on VDD VDD sg13_lv_pmos w=1.2u l=0.2u ; rise as fast as the fall, so both edges track the pass gate
+xnp on_d VDD on VSS sg13_lv_nmos w=0.3u l=0.13u ; always-on pass gate, skew within 25 ps over the corners
+xpp on_d VSS on VDD sg13_lv_pmos w=0.6u l=0.13u ; always-on pass gate, skew within 25 ps over the corners
+xnd ctl on_n VSS VSS sg13_lv_nmos w=1u l=0.13u ; about 50 fF of sampler gate and wire in 0.2 ns
+xpd ctl on_n VDD VDD sg13_lv_pmos w=3.4u l=0.2u ; rises as fast as the nmos falls, equal slopes on both outputs
+xnb ctl_n on_d VSS VSS sg13_lv_nmos w=1u l=0.13u ; as the control output
+xpb ctl_n on_d VDD VDD sg13_lv_pmos w=3.4u l=0.2u ; as the control output
 .ends tl_seq_drive
 
 .subckt tl_seq VDD VSS PHI CMP PD AWAKE OUTP OUTN ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY
@@ -98,13 +103,13 @@ xpor2 VDD VSS por_n por tl_seq_inv
 
 * pin buffers
 xphin VDD VSS PHI phi_n tl_seq_inv
-xpdb1 VDD VSS PD pd_n tl_seq_inv
-xpdb2 VDD VSS pd_n pd tl_seq_inv
+xpdb1 VDD VSS PD power_down_n tl_seq_inv
+xpdb2 VDD VSS power_down_n power_down tl_seq_inv
 xawb VDD VSS AWAKE awake_n tl_seq_inv
-xaw VDD VSS awake_n pd awake tl_seq_nor2
-xasl VDD VSS awake asleep tl_seq_inv
-xenn EN pd VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; 15 fF of preamp enable, edge speed uncritical
-xenp EN pd VDD VDD sg13_lv_pmos w=1.2u l=0.2u ; 15 fF of preamp enable, edge speed uncritical
+xrun VDD VSS awake_n power_down running tl_seq_nor2
+xasl VDD VSS running asleep tl_seq_inv
+xenn EN power_down VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; 15 fF of preamp enable, edge speed uncritical
+xenp EN power_down VDD VDD sg13_lv_pmos w=1.2u l=0.2u ; 15 fF of preamp enable, edge speed uncritical
 
 * freeze and its stretched copy
 * the flags stay clear for about 0.8 ns after freeze falls, so the phase jump at release is never counted
@@ -130,7 +135,14 @@ xph2n VDD VSS phase1 phase2_n tl_seq_inv
 xph2 VDD VSS phase2_n phase2 tl_seq_inv
 
 * valid flags
-xvs VDD VSS VDD phase2 clear valid_s tl_seq_dffr
+* valid_s is clocked by the C_S close request with hold_n delayed by about 0.75 ns as data.
+* a close released by the end of a freeze follows it by 0.2 to 0.4 ns and clocks in a zero.
+* closing X clears the flag for the window
+xvsd1 VDD VSS hold_n thaw1 tl_seq_slow
+xvsd2 VDD VSS thaw1 thaw2 tl_seq_slow
+xvsd3 VDD VSS thaw2 thawed tl_seq_slow
+xvsc VDD VSS hold_n por_n x_on_n valid_s_clear tl_seq_nand3
+xvs VDD VSS thawed st_on valid_s_clear valid_s tl_seq_dffr
 xvr VDD VSS VDD phase2_n clear valid_r tl_seq_dffr
 xpair VDD VSS valid_s valid_r pair_n tl_seq_nand2
 
@@ -187,23 +199,27 @@ xjd VDD VSS j_on J JB tl_seq_drive
 xpd VDD VSS p_on P PB tl_seq_drive
 
 * decision detect
-xdonp1 done OUTP VDD VDD sg13_lv_pmos w=0.3u l=0.2u ; weak pull-up ignores the common-mode dip of both outputs
-xdonp2 done OUTN VDD VDD sg13_lv_pmos w=0.3u l=0.2u ; weak pull-up ignores the common-mode dip of both outputs
-xdonn1 done OUTP done_mid VSS sg13_lv_nmos w=0.6u l=0.13u ; strong stack holds done low until one output is near ground
-xdonn2 done_mid OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; strong stack holds done low until one output is near ground
+* each StrongARM output sees one identical inverter, because unequal loads give the latch
+* a memory of a few mV. the weak pull-up keeps the trip below the common-mode dip of both outputs
+xdtpn outp_low OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ; trip 0.40 V at typical, 0.46 V at slow_cold
+xdtpp outp_low OUTP VDD VDD sg13_lv_pmos w=0.15u l=2u ; weak pull-up sets the low trip
+xdtnn outn_low OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as the OUTP side
+xdtnp outn_low OUTN VDD VDD sg13_lv_pmos w=0.15u l=2u ; same as the OUTP side
+xdone VDD VSS outp_low outn_low done_n tl_seq_nor2
+xdonei VDD VSS done_n done tl_seq_inv
 xdonw done VSS cparasitic c=2f ; wire to the window latch and ready gate
 
 * compare arm latch, open while CMP is low
-xcmpa VDD VSS CMP awake cmp_open tl_seq_nand2
+xcmpa VDD VSS CMP running cmp_open tl_seq_nand2
 xcmpi VDD VSS cmp_open cmp_open_n tl_seq_inv
-xarmd VDD VSS window awake freeze_n arm_d_n tl_seq_nand3
+xarmd VDD VSS window running freeze_n arm_d_n tl_seq_nand3
 xal1 VDD VSS arm_d_n arm_store cmp_open cmp_open_n tl_seq_pass
 xal2 VDD VSS arm_store por arm tl_seq_nor2
 xal3 VDD VSS arm arm_f tl_seq_inv
 xal4 VDD VSS arm_f arm_store cmp_open_n cmp_open tl_seq_pass
 xaw1 VDD VSS arm window armw_n tl_seq_nand2
 xaw2 VDD VSS armw_n armw tl_seq_inv
-xwake VDD VSS freeze awake window wake_fire_n tl_seq_nand3
+xwake VDD VSS freeze running window wake_fire_n tl_seq_nand3
 
 * latch clock
 xgn1 cmp_fire_n CMP gate_mid VSS sg13_lv_nmos w=2u l=0.13u ; CMP side at the output for the fastest fall, part of the 0.2 ns budget

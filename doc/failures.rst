@@ -90,6 +90,8 @@ Latch decision stepped over at wake-up
    With ngspice's default trapezoidal step control, the StrongARM fired by AWAKE (an
    internal edge with no breakpoint) was crossed in a single 1 ns step, and the
    regeneration was resolved by numerical error: two of three first decisions after
-   wake-up came out wrong on 1 mV, in both directions. Fix: gear integration with
-   trtol=1 for every bench, which resolves the regeneration and agrees within 0.15 ns
-   with a run at reltol=1e-4.
+   wake-up came out wrong on 1 mV, in both directions. Gear integration with trtol=1
+   resolved the regeneration, but stopped with a timestep too small during the supply
+   ramp of one offset mismatch sample (seed 12). Fix: gear integration with
+   reltol=1e-4 for every bench, which decides that wake-up correctly, agrees within
+   0.1 ns with the trtol=1 run and runs the seed 12 sample through.
