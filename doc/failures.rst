@@ -69,6 +69,61 @@ Wake timer too long
    slow corner. Fix: the timing resistor cut to 32 kOhm (23.7 ns at typical, 30.8 ns
    at slow).
 
+Sequencer
+---------
+
+Internal nets named like the ports
+   The sequencer's internal nets pd and awake were the same nodes as its ports PD and
+   AWAKE, because ngspice ignores case. A latch hung on the PD pin and a NOR gate drove
+   against the bias block's AWAKE output. Ideal sources in the block test hid it. Fix:
+   the internal nets are named power_down and running.
+
+Slow non-overlap checks
+   The first switch interlock checked each control through a delay cell and a NOR with a
+   weak stacked pull-up, which gave 0.8 to 0.9 ns of non-overlap at typical, and a NOR3
+   in the ST request gave 1.4 ns at slow. Fix: a plain inverter on each control output
+   as the check, a NOR2 pull-up twice as wide, the delay cell only for the top-then-bottom
+   order, and the ST request built from a NAND3 and a NOR2.
+
+Diode-detector power-on reset released early
+   A power-on reset built as a diode detector with a keeper latch released while it was
+   still in subthreshold at a low supply. Fix: an RC power-on reset (a long PMOS into a
+   MIM capacitor and a skewed inverter), which draws nothing once released. It is shown
+   on 1 us ramps only.
+
+Long NMOS delay devices leaked
+   In this kit the NMOS leakage rises with channel length (3.7 nA/um at 0.13 um and
+   22 nA/um at 1 um, at fast and 105 C), so delay cells with long NMOS raised the
+   power-down current. Fix: delay cells made of stacked minimum-length NMOS.
+
+Stale sensor sample decided after a dropped window
+   The sensor valid flag was set at every PHI rise, so after a window dropped at PHI
+   fall (a missed CMP) the next PHI rise armed a window on the sample that C_S had held
+   through the whole phase, and READY flagged it (the function bench counted one extra
+   decision). Fix: the flag is clocked by the request that closes C_S, so it is set only
+   when C_S really starts tracking, and an armed window clears it.
+
+Valid flag set by the close that ends a freeze
+   With one delay cell as the data of the new sensor valid flag, the close request that
+   ends a freeze arrived 0.3 ns after the hold fell and clocked in a one, so the void
+   pairs after two wake-ups were flagged. Fix: three delay cells, which leave at least
+   0.34 ns of margin at every corner.
+
+Complement skew raised the kickback spikes
+   Each switch complement led its control by 90 to 168 ps with the real 50 fF of sampler
+   load on it, so the gate feedthrough of the bottom-plate switches and their dummies
+   did not cancel, and VC saw spikes of about 1.35 mV at every bottom-switch edge at
+   typical (1.66 mV at fast). Fix: matched drivers, with the control through a split
+   inverter and the complement through an always-on pass gate into identical output
+   stages. The skew is within 22 ps and the peak is 0.46 to 0.49 mV at typical.
+
+Unequal load from the decision detector
+   The decision was detected by a skewed NAND of the StrongARM outputs, which loads one
+   output through the top of a stack and the other through its bottom. The latch
+   design had already shown that unequal loads give the StrongARM a memory of several
+   millivolts. Fix: an identical inverter on each output, with its trip point below the
+   common-mode dip, followed by a NOR2.
+
 Benches
 -------
 
