@@ -150,3 +150,9 @@ Latch decision stepped over at wake-up
    ramp of one offset mismatch sample (seed 12). Fix: gear integration with
    reltol=1e-4 for every bench, which decides that wake-up correctly, agrees within
    0.1 ns with the trtol=1 run and runs the seed 12 sample through.
+
+Timestep too small at the bias input
+   With gear and reltol=1e-4, the decision bench at the fast corner and vc = 0.575 V
+   stopped with a timestep too small at the IBIAS node 6.5 us into the run. Fix: a
+   1 TOhm shunt from every node to ground (rshunt), which lets that run and the seed 12
+   offset sample through and adds about 1 pA a node.
