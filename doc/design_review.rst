@@ -3,9 +3,9 @@ Design review
 
 The plan of textor-latch was reviewed before design work by reading only. Each line
 below is a fault that was shown with a concrete case, the fix now in the design, and
-the bench or run that covers it. The status column says what the covering run showed
-on the schematic at the typical corner; the other corners are not closed yet and are
-listed in signoff/pending.
+the bench or run that covers it with what that run showed. The results are from the
+sign-off run named in the README, on the schematic with estimated wire loads, at the
+typical, slow, slow_cold and fast corners unless a line says otherwise.
 
 First review
 ------------
@@ -27,20 +27,22 @@ First review
      - The preamplifier gates are parked at VCM by P_S and P_R outside the compare
        window and joined to the top plates by J_S and J_R only inside it.
      - function bench: -1 mV after +100 mV and after +400 mV, and the mirrored pairs.
+       No error at any corner.
    * - R2
      - PD held for 1 us with PHI running dropped the armed window at the PHI fall
        inside PD, and wake-up took about 1010 ns.
      - serious
      - PHI edges are ignored from PD rise until the first decision after AWAKE. The
        window and the held charge are kept.
-     - wake bench: 1 us sleeps with PHI and CMP running.
+     - wake bench: 1 us sleeps with PHI and CMP running. Every first decision right,
+       no error over the pattern, at every corner.
    * - R3
      - With a free 50 MHz CMP, an edge just inside the wake gate was ignored and the
        next came 20 ns later, about 52 ns in all at the slow corner.
      - serious
      - AWAKE itself decides an armed window, so the wake-up time is the gate plus the
        decision time at any CMP phase.
-     - wake bench: releases at two CMP phases.
+     - wake bench: releases at two CMP phases. Wake-up within 39.9 ns (slow_cold).
    * - R4
      - With a late CMP, C_S tracked for less than a nanosecond before its sample, and a
        missing CMP could stall the macro.
@@ -48,6 +50,7 @@ First review
      - The window ends at the decision and C_S tracks from there. A window still armed
        at PHI fall is dropped, and the next complete pair decides.
      - function bench: one CMP pulse a pair, CMP 40 ns after PHI rise, a missed CMP.
+       No error at any corner.
    * - R5
      - VCM rose to VDD in power-down, and a capacitor retracking at release sampled
        against a moving VCM (14.5 mV of error, flagged valid).
@@ -55,13 +58,15 @@ First review
      - A sample is valid only if its capacitor started tracking at the PHI edge that
        opened its phase and PD stayed low until its sampling edge. PD opens every
        sampling switch and switches off the replica load, so VCM floats.
-     - function bench: a PD pulse inside a reference phase. wake bench.
+     - function bench: a PD pulse inside a reference phase, and the wake bench. No
+       error at any corner.
    * - R6
      - With no power-up state, the sequencer could come up with a window armed and
        flag a decision on undefined charge.
      - serious
      - A power-on reset in tl_seq clears the window, the valid flags and READY.
-     - every bench starts with a 1 us VDD ramp. The 1 ms ramp is not run yet.
+     - every bench starts with a VDD ramp of 1 us (0.5 us in the offset bench), and no
+       READY rises before the first complete pair. The 1 ms ramp is not run yet.
    * - R7
      - The noise budget left out the floating top plates, 2kT(1/C + 1/C_in), and
        referred the compare state over the preamplifier gain alone, missing the
@@ -69,26 +74,26 @@ First review
      - serious
      - C is 2 pF, the input devices are 20 um2 each, the term is budgeted, and every
        noise state is referred to the held difference.
-     - noise bench.
+     - noise bench: 0.387 mV at worst (slow), an estimate.
    * - R8
      - A 10 um2 input device gave 2.0 mV of pair offset through the divider, most of the
        3 mV stretch.
      - moderate
      - Input devices of 20 um2. The offset budget includes k, the latch and the loads.
-     - offset bench, 30 samples.
+     - offset bench, 30 samples at typical: sigma 1.44 mV.
    * - R9
      - Gate leakage of 0.63 nA at ff and 105 C on a held top plate droops it by
        0.3 mV/us, and C_S holds a phase longer than C_R.
      - serious
      - The gate parking of R1 keeps the preamplifier gates off the held plates.
-     - 1 kHz PHI hold at fast and 105 C. Not run yet.
+     - 1 kHz PHI hold at fast and 105 C. Not run yet (signoff/pending).
    * - R10
      - At fast and VC = 0.35 V only the NMOS of S_SB conducts, and its injection is
        0.3 to 0.4 mV at VC.
      - minor
      - The kickback budget carries 0.30 mV for switch injection. The worst edge sums to
        0.5 mV against 1 mV.
-     - kickback bench at vc = 0.35 and 0.8 V.
+     - kickback bench at vc = 0.35 and 0.8 V: 0.68 mV at worst (fast, vc = 0.35 V).
 
 Second review
 -------------
@@ -110,21 +115,23 @@ Second review
      - C_S tracking that starts after a wake-up decision is invalid. The valid flags are
        held clear until the freeze ends, so only the next PHI rise starts a valid sample.
      - wake bench: a release whose decision lands 20 ns before a PHI fall, and the pairs
-       after it.
+       after it, counted by the row wake_errors. No error at any corner.
    * - R12
      - READY could rise again after a sleep entered with READY high, and flag the old
        decision a second time.
      - serious
      - PD clears READY, and only a new decision sets it.
-     - wake bench: a sleep entered with READY high and no window armed.
+     - wake bench: a sleep entered with READY high and no window armed, counted by the
+       row wake_errors. No error at any corner.
    * - R13
      - The tracking budget left out the loop filter. With 25 kOhm of switch the slow mode
        is 119 ns, and after a 400 mV pair the next 1 mV decision could reverse.
      - serious
-     - The series resistance of the tracking path, VCM source included, is held near
-       10 kOhm at slow_cold.
+     - The series resistance of the tracking path, VCM source included, is about
+       11 kOhm at slow_cold (bottom switch 5.0 kOhm at worst over VC, top switch
+       1.1 kOhm, VCM replica 5 kOhm).
      - function bench: +400 mV recovery pairs with 450 ns sensor phases and CMP 40 ns
-       after PHI rise.
+       after PHI rise. No error at any corner.
    * - R14
      - A sleep far longer than the droop limit, entered with a window armed, ends in a
        decision on leaked charge.

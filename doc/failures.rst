@@ -151,8 +151,10 @@ Latch decision stepped over at wake-up
    reltol=1e-4 for every bench, which decides that wake-up correctly, agrees within
    0.1 ns with the trtol=1 run and runs the seed 12 sample through.
 
-Timestep too small at the bias input
+Timestep too small at the bias input (open)
    With gear and reltol=1e-4, the decision bench at the fast corner and vc = 0.575 V
-   stopped with a timestep too small at the IBIAS node 6.5 us into the run. Fix: a
-   1 TOhm shunt from every node to ground (rshunt), which lets that run and the seed 12
-   offset sample through and adds about 1 pA a node.
+   stops with a timestep too small at the IBIAS node 6.5 us into the run. A 1 TOhm
+   shunt from every node to ground (rshunt) let that run through, but then the function
+   bench at the fast corner stopped the same way at 7.5 us, and one first decision of
+   the wake bench at the fast corner came out wrong. The shunt was taken out again. The
+   decision row stays on the pending list until the fast runs converge.
