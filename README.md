@@ -33,7 +33,29 @@ filter.
 Every figure below is from a schematic simulation with estimated wire loads; nothing has
 been laid out yet. The run that made each figure is named in the last column.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where (worst) | Source |
+|---|---|---|---|---|
+| function, typical: wrong, missing or extra decisions | 0 | 0 | typical | schematic |
+| function, typical: decisions flagged by READY | at least 8 | 10 | typical | schematic |
+| function: wrong, missing or extra decisions | 0 | 0 | every corner | schematic |
+| function: decisions flagged by READY | at least 8 | 10 | every corner | schematic |
+| decision time at 1 mV, CMP to DOUT | at most 2 ns | 0.86 ns, 11 of 12 runs (open) | slow, vc = 0.35 V | schematic |
+| input-referred noise | at most 0.5 mV | 0.387 mV (.noise estimate) | slow | schematic |
+| kickback at VC in lock | at most 1 mV | 0.68 mV | fast, vc = 0.35 V | schematic |
+| wake-up, PD release to the first correct decision | at most 50 ns | 39.9 ns | slow_cold | schematic |
+| wrong first decisions after wake-up | 0 | 0 | every corner | schematic |
+| wake pattern: wrong, missing or extra decisions (project row) | 0 | 0 | every corner | schematic |
+| power-down supply current | at most 2 uA | 0.65 uA | fast, 105 C | schematic |
+| active power, CMP 50 MHz, PHI 1 MHz | at most 1.0 mW | 0.314 mW | typical | schematic |
+| untrimmed offset sigma (stretch) | at most 3 mV | 1.44 mV | typical, 30 samples | schematic |
+| model decision time against the transistors | at most 20 % | not built | | |
+| accumulator bench, reset test and flow rows | as locked | not built | | |
+
+The figures are from `signoff run signoff/textor_latch.toml` as `.ci/run` runs it, on
+commit 53ba423. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C),
+slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). The decision time is 0.51 ns
+at typical. Its run at the fast corner and vc = 0.575 V stops with a timestep too small in
+ngspice, so that row stays open until it converges.
 
 The rows that are not met yet, and every part of the specification not built yet, are listed
 with their reasons in [signoff/pending](signoff/pending).
@@ -54,8 +76,8 @@ One bench at one corner while designing: `make bench BENCH=wake CORNER=slow_cold
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the
 machine together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. The design is at `SIGNOFF OPEN` today: every
-failing item is on the pending list.
+verdict, and only `SIGNOFF PASS` is signed off. The design ends at `SIGNOFF OPEN` today,
+which is not a sign-off: every failing item is on the pending list.
 
 ## Ports
 
