@@ -337,7 +337,7 @@ def pwl_linear(base, unit, parameter):
     return lines
 
 
-def pwl_current(points, relative):
+def pwl_current(points):
     """Piecewise-constant steps as a PWL, each transition centred on its step boundary."""
     rows = [(0.0, 0.0)]
     last = 0.0
@@ -395,7 +395,7 @@ def write_case(case, folder=CASES):
     if "unit_current" in case:
         current_rows = pwl_linear(case["current"], case["unit_current"], case["parameter"])
     else:
-        rows = pwl_current(case["current"], case["relative"])
+        rows = pwl_current(case["current"])
         current_rows = [f"{t:.12g} {value:.9e}" for t, value in rows]
     lines.append("* charge pump into the loop filter and its twin")
     for element, node in (("icp", "vc"), ("icp_twin", "vc_twin")):

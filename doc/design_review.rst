@@ -65,8 +65,10 @@ First review
        flag a decision on undefined charge.
      - serious
      - A power-on reset in tl_seq clears the window, the valid flags and READY.
-     - every bench starts with a VDD ramp of 1 us (0.5 us in the offset bench), and no
-       READY rises before the first complete pair. The 1 ms ramp is not run yet.
+     - every whole-circuit bench starts with a VDD ramp of 1 us (0.5 us in the offset
+       bench), and the function bench counts any READY rise from the time the supply is
+       at 90 % as an extra decision. No error at any corner. The 1 ms ramp is not run
+       yet.
    * - R7
      - The noise budget left out the floating top plates, 2kT(1/C + 1/C_in), and
        referred the compare state over the preamplifier gain alone, missing the

@@ -130,8 +130,9 @@ Benches
 Transient limited to 50 ps steps
    A `.tran 50p` line also caps ngspice's largest step at 50 ps, and the function bench
    had not finished 19 us after 15 minutes. Fix: a 1 ns print step with a 10 ns largest
-   step, which lets the step follow the activity (65 s for the function bench at
-   typical).
+   step, which lets the step follow the activity. The function bench then took 65 s
+   at typical with the default integration (about 100 s of wall time a corner in the
+   last sign-off run, with gear at reltol=1e-4).
 
 Charge-pump step planned inside the sampling edge
    The stimulus generator merged planning points that were closer than the current's
@@ -158,3 +159,35 @@ Timestep too small at the bias input (open)
    bench at the fast corner stopped the same way at 7.5 us, and one first decision of
    the wake bench at the fast corner came out wrong. The shunt was taken out again. The
    decision row stays on the pending list until the fast runs converge.
+
+Function bench over its run time
+   The first function pattern had 17 pairs (19 us) and took 3.3 minutes at typical.
+   Fix: 13 pairs that keep every case the pattern must hold (both signs from 1 mV to
+   400 mV, the recovery pairs, a missed CMP and a PD pulse).
+
+Wake bench with a free CMP throughout
+   A free 50 MHz CMP over the whole 24 us wake pattern had not finished after 8 minutes.
+   Fix: the free CMP runs through every sleep and its release, and each other pair gets
+   a single CMP pulse on the same 20 ns grid. The run time is still over its budget
+   (signoff/pending).
+
+Offset referred to the planned held difference
+   With no mismatch the offset search gave -2.56 mV, because the first tracking of both
+   capacitors after power-on moves VC away from the planned difference by a fixed
+   amount. Fix: each step measures VC at the two PHI edges, and the offset is referred
+   to the difference really held (-0.18 mV with no mismatch). The first version of the
+   search also read a .meas result as a vector inside the control loop, which ngspice
+   does not keep. Fix: the read time is passed with .csparam and measured in the loop.
+
+Noise bench
+   alterparam with two parameters on one line changed only the first, so the compare
+   state ran with S_X open. Fix: one alterparam a line. At slow_cold the operating point
+   of a track state failed silently because the held plates have no DC path and almost
+   no leakage at -40 C, and ngspice went on with stale vectors. Fix: a 100 TOhm shunt
+   on every node in that deck, and a check of each state's operating point that prints
+   an error and no figure when it is off. A 1 GOhm DC path for VC left VC 4 mV low from
+   leakage, so the path is 100 MOhm (noiseless). The compare state's floating top
+   plates take their operating point from noiseless 10 MOhm resistors to VCM, because
+   10 GOhm let leakage pull them 0.13 V away. ngspice's per-device noise totals are
+   wrong for the kit's OSDI devices, so only the named noise sources were added up when
+   the figure was broken down.
