@@ -1,10 +1,16 @@
 .subckt tl_sampler VDD VSS VC VCM INP INN ST STB SB SBB RT RTB RB RBB X XB J JB P PB
 
 * hold capacitors
-xcs ts bs cap_cmim w=36.5u l=36.5u ; 2 pF for kT/C and a top-plate divider near 0.88
-xcr tr br cap_cmim w=36.5u l=36.5u ; matched to C_S
-xcbs bs VSS cparasitic c=27f ; MIM bottom plate, 0.02 fF/um2 of 1332 um2
-xcbr br VSS cparasitic c=27f ; MIM bottom plate, 0.02 fF/um2 of 1332 um2
+* Four 18.22 um units a capacitor give 2.0035 pF against 2.0042 pF for one 36.5 um
+* device, because the model counts each unit's periphery too.
+xcs1 ts bs cap_cmim w=18.22u l=18.22u ; a quarter of C_S, 2 pF for kT/C and a top-plate divider near 0.88
+xcs2 ts bs cap_cmim w=18.22u l=18.22u ; a quarter of C_S
+xcs3 ts bs cap_cmim w=18.22u l=18.22u ; a quarter of C_S
+xcs4 ts bs cap_cmim w=18.22u l=18.22u ; a quarter of C_S
+xcr1 tr br cap_cmim w=18.22u l=18.22u ; a quarter of C_R, matched to C_S
+xcr2 tr br cap_cmim w=18.22u l=18.22u ; a quarter of C_R
+xcr3 tr br cap_cmim w=18.22u l=18.22u ; a quarter of C_R
+xcr4 tr br cap_cmim w=18.22u l=18.22u ; a quarter of C_R
 
 * bottom-plate switches
 xsbn VC SB bs VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; with the pmos at most 5 kOhm over vc at slow_cold
@@ -41,12 +47,5 @@ xpsn INN P VCM VSS sg13_lv_nmos w=0.5u l=0.13u ; near minimum, parking has a who
 xpsp INN PB VCM VDD sg13_lv_pmos w=1u l=0.13u ; near minimum, parking has a whole phase
 xprn INP P VCM VSS sg13_lv_nmos w=0.5u l=0.13u ; matched to P_S
 xprp INP PB VCM VDD sg13_lv_pmos w=1u l=0.13u ; matched to P_S
-
-* wire loads
-xcts ts VSS cparasitic c=10f ; top-plate strap to three switches
-xctr tr VSS cparasitic c=10f ; top-plate strap to three switches
-xcinn INN VSS cparasitic c=8f ; route to the preamplifier gate
-xcinp INP VSS cparasitic c=8f ; route to the preamplifier gate
-xcvc VC VSS cparasitic c=10f ; vc strap to both bottom switches
 
 .ends tl_sampler

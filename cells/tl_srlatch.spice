@@ -31,10 +31,4 @@ xmp4b QB qi p4 VDD sg13_lv_pmos w=6u l=0.13u ; same as Q so both latch nodes see
 xmn4a QB set VSS VSS sg13_lv_nmos w=2u l=0.13u ; same as Q so both latch nodes see one load
 xmn4b QB qi VSS VSS sg13_lv_nmos w=2u l=0.13u ; same as Q so both latch nodes see one load
 
-* wire loads
-xcw1 qi VSS cparasitic c=1f ; latch cross wiring
-xcw2 qbi VSS cparasitic c=1f ; latch cross wiring
-xcw3 set VSS cparasitic c=1f ; inverter to three gates
-xcw4 reset VSS cparasitic c=1f ; inverter to three gates
-
 .ends

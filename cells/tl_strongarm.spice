@@ -21,11 +21,4 @@ xmr2 OUTP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ; small for CLK load, resets the
 xmr3 diffn CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ; clears the pair drain so no decision is remembered
 xmr4 diffp CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ; clears the pair drain so no decision is remembered
 
-* wire loads
-xcw1 diffn VSS cparasitic c=2f ; pair drain to cross-coupled source strap
-xcw2 diffp VSS cparasitic c=2f ; pair drain to cross-coupled source strap
-xcw3 OUTN VSS cparasitic c=3f ; cross-coupled gate wiring inside the cell
-xcw4 OUTP VSS cparasitic c=3f ; cross-coupled gate wiring inside the cell
-xcw5 tail VSS cparasitic c=2f ; shared source strap under the pair
-
 .ends
