@@ -1,8 +1,8 @@
 .subckt textor_latch VDD VSS VC PHI CMP PD IBIAS DOUT READY
 
-xbias VDD VSS IBIAS PD VBN VCM AWAKE tl_bias
+xbias VDD VSS IBIAS PD VCM AWAKE tl_bias
 xsampler VDD VSS VC VCM INP INN ST STB SB SBB RT RTB RB RBB X XB J JB P PB tl_sampler
-xpreamp VDD VSS INP INN PRE_P PRE_N VBN EN tl_preamp
+xpreamp VDD VSS INP INN PRE_P PRE_N IBIAS EN tl_preamp
 xlatch VDD VSS PRE_P PRE_N CLKL LATCH_P LATCH_N tl_strongarm
 xsr VDD VSS LATCH_N LATCH_P DOUT DOUTB tl_srlatch
 xseq VDD VSS PHI CMP PD AWAKE LATCH_P LATCH_N ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY tl_seq
@@ -10,7 +10,7 @@ xseq VDD VSS PHI CMP PD AWAKE LATCH_P LATCH_N ST STB SB SBB RT RTB RB RBB X XB J
 * wire loads between blocks, from a floorplan of about 120 um by 90 um
 xcw_vc VC VSS cparasitic c=8f            ; pin to the bottom-plate switches
 xcw_vcm VCM VSS cparasitic c=15f         ; bias corner to sampler and both park switches
-xcw_vbn VBN VSS cparasitic c=6f
+xcw_vbn IBIAS VSS cparasitic c=6f      ; bias diode to the preamplifier tail
 xcw_awake AWAKE VSS cparasitic c=4f
 xcw_inp INP VSS cparasitic c=3f          ; short, join switches sit at the preamp
 xcw_inn INN VSS cparasitic c=3f

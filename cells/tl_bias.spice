@@ -1,19 +1,16 @@
-.subckt tl_bias VDD VSS IBIAS PD VBN VCM AWAKE
+.subckt tl_bias VDD VSS IBIAS PD VCM AWAKE
 
 * power-down decode
-xpdbp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ; three gates of load
-xpdbn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; three gates of load
+xpdbp pdb PD VDD VDD sg13_lv_pmos w=1u l=0.13u ; replica enable gate
+xpdbn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; replica enable gate
 
-* bias diode and reservoir
-* The diode keeps its external current through power-down, so the reservoir stays
-* charged. It is kept small because a large one slows the tail's final approach.
+* bias diode, reservoir and mirror gate line
+* The diode keeps its external current through power-down, so the reservoir and the
+* mirror gates stay charged, and the tails are switched off by their enable devices. A
+* switch on the gate line left it to recharge at every wake-up. The reservoir is kept
+* small because a large one slows the tail's final approach.
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ; one mirror unit at 10 uA
 xcres IBIAS VSS cap_cmim w=16u l=16u ; 390 fF, fastest tail settling at the fast corner
-
-* switched mirror output
-xvbnn IBIAS pdb VBN VSS sg13_lv_nmos w=2u l=0.13u ; well under 1 ns into the tail gates
-xvbnp IBIAS PD VBN VDD sg13_lv_pmos w=2u l=0.13u ; equal to the nmos for low injection
-xvbnoff VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ; only holds the tail gates at vss
 
 * vcm replica
 * The replica is a full copy of one preamplifier half (80 uA) rather than a scaled
@@ -23,7 +20,7 @@ xrepsw reptop PD VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8 ; 10 mV at 80 uA, long c
 xrepload reptop VCM VSS rppd w=2u l=38u ; one preamplifier load unit, 5 kOhm
 xrepin VCM VCM repsrc VSS sg13_lv_nmos w=40u l=0.5u ng=8 ; copy of one input device
 xrepen repsrc pdb reptail VSS sg13_lv_nmos w=10u l=0.13u ng=2 ; half of the enable switch
-xreptail reptail VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8 ; eight mirror units, 80 uA
+xreptail reptail IBIAS VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8 ; eight mirror units, 80 uA
 xcvcm VCM VSS cap_cmim w=36.5u l=36.5u ; 2 pF, recovers in about 20 ns with the 5 kOhm load
 
 * wake timer
@@ -51,7 +48,7 @@ xaw2p AWAKE aw1 VDD VDD sg13_lv_pmos w=2u l=0.13u ; drives the sequencer input a
 xaw2n AWAKE aw1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the sequencer input and its wire
 
 * wire loads
-xcvbn VBN VSS cparasitic c=10f ; route to the preamplifier tail
+xcvbn IBIAS VSS cparasitic c=10f ; gate line to the preamplifier tail
 xcvcm2 VCM VSS cparasitic c=10f ; route to the sampler
 xcwk wks VSS cparasitic c=2f ; timer to gate
 

@@ -3,6 +3,12 @@ xn y a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small logic gate, leakage before sp
 xp y a VDD VDD sg13_lv_pmos w=0.6u l=0.2u ; l 0.2 um leaks 4x less than 0.13 um at ff 105 C
 .ends tl_seq_inv
 
+* the interlock path gates, where the rising edge sets the non-overlap at the slow corner
+.subckt tl_seq_inv_fast VDD VSS a y
+xn y a VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; twice the inverter
+xp y a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; short pmos, its rise took the non-overlap past 1 ns at the slow corner
+.ends tl_seq_inv_fast
+
 .subckt tl_seq_nand2 VDD VSS a b y
 xna y a mid VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two at the inverter width, its fall is not timed
 xnb mid b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two at the inverter width, its fall is not timed
@@ -50,12 +56,15 @@ xp y on_n a VDD sg13_lv_pmos w=0.3u l=0.13u ; drives one gate input only
 .ends tl_seq_pass
 
 * edge-triggered flag, both latches cleared by r
+* The master is cleared by a pull-down rather than through a gate in its loop, because a
+* gate input that rises at the release kicked the loop and let the master flip in a
+* transient with 5 ns steps. The falling gate of the pull-down pushes the master further low.
 .subckt tl_seq_dffr VDD VSS d ck r q
 xck VDD VSS ck clock_n tl_seq_inv
 xckd VDD VSS clock_n clock tl_seq_inv
-xrn VDD VSS r r_n tl_seq_inv
 xm1 VDD VSS d master clock_n clock tl_seq_pass
-xm2 VDD VSS master r_n master_q tl_seq_nand2
+xmr master r VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; overpowers the input pass gate while reset
+xm2 VDD VSS master master_q tl_seq_inv
 xm3 VDD VSS master_q master_f tl_seq_inv
 xm4 VDD VSS master_f master clock clock_n tl_seq_pass
 xs1 VDD VSS master_q slave clock clock_n tl_seq_pass
@@ -93,7 +102,19 @@ xpb ctl_n on_d VDD VDD sg13_lv_pmos w=3.4u l=0.2u ; as the control output
 .subckt tl_seq VDD VSS PHI CMP PD AWAKE OUTP OUTN ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY
 
 * power-on reset
-xporc por_cap VSS VDD VDD sg13_lv_pmos w=0.15u l=3u ; weak charger, holds por_cap low during a 1 us ramp
+* The timer is held empty until vdd stands a diode and a pmos threshold above vss,
+* so the reset asserts at any ramp rate. The detector branch is cut by the released
+* reset and draws nothing afterwards, so a later supply dip is not detected.
+xdetr VDD det_ref VSS rppd w=0.5u l=192u ; 100 kOhm, a few uA while the reset is held, rppd because rhigh stalled gear integration
+xdetd det_ref det_ref det_foot VSS sg13_lv_nmos w=5u l=0.5u ; wide diode, near one threshold at a few uA
+xdets det_foot por VSS VSS sg13_lv_nmos w=1u l=0.13u ; cuts the branch once the reset is released
+xdetp supply_ok det_ref VDD VDD sg13_lv_pmos w=2u l=0.13u ; conducts once vdd clears det_ref by a threshold
+xdetn supply_ok VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ; weak pull-down, supply low by default
+xdeti VDD VSS supply_ok supply_low tl_seq_inv
+xporh por_cap supply_low por_hold VSS sg13_lv_nmos w=1u l=0.13u ; empties the timer while the supply is low
+xporr por_hold por VSS VSS sg13_lv_nmos w=1u l=0.13u ; acts only during the reset, so a release is final
+xporc por_cap VSS VDD VDD sg13_lv_pmos w=0.15u l=3u ; weak charger sets the release delay
+xporl por_cap por VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; latches the release, so the slow detector loop cannot pull the timer back
 xporm VSS por_cap cap_cmim w=12u l=12u ; 0.22 pF sets the reset release after a fast ramp
 xporw por_cap VSS cparasitic c=2.9f ; bottom plate, 0.02 fF/um2 of the 144 um2 MIM
 xpsn por_sense por_cap VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak pull-down puts the trip high on the ramp
@@ -161,9 +182,9 @@ xreqs VDD VSS phase0 armed_n hold_n track_s_n tl_seq_nand3
 xreqr VDD VSS phase0 hold track_r tl_seq_nor2
 
 * non-overlap interlock
-xsbc VDD VSS SB sb_clear tl_seq_inv
-xrbc VDD VSS RB rb_clear tl_seq_inv
-xxc VDD VSS X x_clear tl_seq_inv
+xsbc VDD VSS SB sb_clear tl_seq_inv_fast
+xrbc VDD VSS RB rb_clear tl_seq_inv_fast
+xxc VDD VSS X x_clear tl_seq_inv_fast
 xdp1 VDD VSS P p_wait tl_seq_inv
 xdp2 VDD VSS p_wait p_late tl_seq_inv
 xpc VDD VSS P p_late p_clear tl_seq_nor2
@@ -172,7 +193,12 @@ xdj2 VDD VSS j_wait j_late tl_seq_inv
 
 * sensor capacitor switches
 xst1 VDD VSS rb_clear x_clear P st_free_n tl_seq_nand3
-xst2 VDD VSS track_s_n st_free_n st_on tl_seq_nor2
+* the NOR that closes ST is sized wide because its stacked pull-up set the longest
+* interlock delay, from RB opening to ST closing
+xst2na st_on track_s_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xst2nb st_on st_free_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xst2pa st_mid track_s_n VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; stack of two, 1.05 ns was over the 1 ns non-overlap at slow_cold
+xst2pb st_on st_free_n st_mid VDD sg13_lv_pmos w=2.4u l=0.13u ; late input next to the output
 xst3 VDD VSS st_on st_late tl_seq_slow
 xsb1 VDD VSS st_on st_late sb_on_n tl_seq_nor2
 xsb2 VDD VSS sb_on_n sb_on tl_seq_inv
@@ -181,7 +207,7 @@ xsbd VDD VSS sb_on SB SBB tl_seq_drive
 
 * reference capacitor switches
 xrt1 VDD VSS track_r sb_clear x_clear rt_on_n tl_seq_nand3
-xrt2 VDD VSS rt_on_n rt_on tl_seq_inv
+xrt2 VDD VSS rt_on_n rt_on tl_seq_inv_fast
 xrt3 VDD VSS rt_on rt_late tl_seq_slow
 xrb1 VDD VSS rt_on rt_late rb_on_n tl_seq_nor2
 xrb2 VDD VSS rb_on_n rb_on tl_seq_inv
@@ -190,9 +216,9 @@ xrbd VDD VSS rb_on RB RBB tl_seq_drive
 
 * short, join and park switches
 xx1 VDD VSS window sb_clear rb_clear x_on_n tl_seq_nand3
-xx2 VDD VSS x_on_n x_on tl_seq_inv
+xx2 VDD VSS x_on_n x_on tl_seq_inv_fast
 xj1 VDD VSS window p_clear j_on_n tl_seq_nand2
-xj2 VDD VSS j_on_n j_on tl_seq_inv
+xj2 VDD VSS j_on_n j_on tl_seq_inv_fast
 xp1 VDD VSS window j_late p_on tl_seq_nor2
 xxd VDD VSS x_on X XB tl_seq_drive
 xjd VDD VSS j_on J JB tl_seq_drive
