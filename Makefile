@@ -3,8 +3,11 @@ BENCH ?= function
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := tl_sampler tl_preamp tl_strongarm tl_srlatch
 
-.PHONY: function bench stimulus test signoff check clean
+.PHONY: function bench stimulus layout test signoff crossings check clean
 
 function:
 	signoff sim signoff/textor_latch.toml function --corner typical
@@ -15,14 +18,32 @@ bench:
 stimulus:
 	$(PYTHON) benches/pattern.py
 
+# each script runs from the project root and writes build/layout/CELL.gds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# outside CI: each block's shortest bench at the crossings of the corners
+# the table is copied out of build/signoff, which the next run empties
+crossings: layout
+	@mkdir -p build/crossings
+	@status=0; \
+	signoff run -j 2 signoff/crossings/textor_latch_crossings.toml >build/crossings/run.log 2>&1 || status=1; \
+	cat build/crossings/run.log; \
+	cp build/signoff/textor_latch_crossings/spec/table.md build/crossings/table.md || status=1; \
+	exit $$status
 
 check: test signoff
 	@echo "== open items (signoff/pending)"

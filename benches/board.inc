@@ -1,7 +1,11 @@
 * supplies, with the bias current fed from its own rail so vdd carries the macro alone
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vbias_supply bias_supply 0 pwl(0 0 {t_ramp} {vdd})
-ibias bias_supply ibias 10u
+* the bias source has a finite output resistance and the pin its pad capacitance
+.param i_bias=10u
+ibias bias_supply ibias {i_bias}
+rout_ibias ibias 0 10meg
+cpad_ibias ibias 0 1p
 
 * pins through 1 kOhm from the drivers of the stimulus
 rphi phi_drive phi 1k

@@ -16,8 +16,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)")
+SWITCHES = ("st", "sb", "rt", "rb", "x", "j", "p")
 SUPPLY_UP = 0.9          # crossings are counted once vdd is above this share of its end value
 DOUT_SETTLE = 20e-12     # dout is read this long after a ready rise
+LINKED = 20e-9           # a switch edge this soon after its interlock edge was released by it
+
+# break-before-make pairs of the sampler switches: (edge that follows, edges that it waits for)
+NONOVERLAPS = (
+    (("st", True), (("rb", False), ("x", False), ("p", True))),
+    (("rt", True), (("sb", False), ("x", False))),
+    (("x", True), (("sb", False), ("rb", False))),
+    (("j", True), (("p", False),)),
+    (("p", True), (("j", False),)),
+    (("sb", False), (("st", False),)),
+    (("rb", False), (("rt", False),)),
+)
 
 
 class WaveformError(Exception):
@@ -25,7 +38,7 @@ class WaveformError(Exception):
 
 
 class Waveform:
-    def __init__(self, path):
+    def __init__(self, path, columns=COLUMNS):
         try:
             text = Path(path).read_text()
         except OSError as error:
@@ -37,7 +50,7 @@ class Waveform:
         if not header or header[0] != "time":
             raise WaveformError(f"{path} has no wrdata header with vector names")
         self.index = {name: column for column, name in enumerate(header)}
-        missing = [name for name in COLUMNS if name not in self.index]
+        missing = [name for name in columns if name not in self.index]
         if missing:
             raise WaveformError(f"{path} lacks {', '.join(missing)}")
         rows = []
@@ -53,7 +66,7 @@ class Waveform:
         self.time = [row[0] for row in rows]
         if any(b < a for a, b in zip(self.time, self.time[1:])):
             raise WaveformError(f"{path}: time runs backwards")
-        self.data = {name: [row[self.index[name]] for row in rows] for name in COLUMNS}
+        self.data = {name: [row[self.index[name]] for row in rows] for name in columns}
         self.vdd_end = self.data["v(vdd)"][-1]
         if self.vdd_end <= 0:
             raise WaveformError(f"{path}: vdd never came up")
@@ -187,6 +200,23 @@ def wake_figures(wave, pattern):
     return times, first_errors, lines
 
 
+def nonoverlaps(wave):
+    """Delays from each switch edge to the interlock edge that released it, in seconds."""
+    edges = {}
+    for name in SWITCHES:
+        for rising in (True, False):
+            edges[(name, rising)] = wave.crossings(f"v(xdut.{name})", rising)
+    delays = []
+    for follower, waits in NONOVERLAPS:
+        for t in edges[follower]:
+            before = [edge for wait in waits for edge in edges[wait] if t - LINKED < edge <= t]
+            if before:
+                delays.append(t - max(before))
+    if not delays:
+        raise WaveformError("no switch edge follows an interlock edge")
+    return delays
+
+
 def main(argv):
     if not argv or len(argv) > 2:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
@@ -201,10 +231,12 @@ def main(argv):
             return 2
         path = Path(folder) / f"{bench}.dat"
     try:
-        wave = Waveform(path)
         pattern = load_pattern(bench)
+        columns = COLUMNS + tuple(f"v(xdut.{name})" for name in SWITCHES) if pattern.get("switches") else COLUMNS
+        wave = Waveform(path, columns)
         result = judge(wave, pattern)
         wake = wake_figures(wave, pattern) if pattern.get("wake") else None
+        delays = nonoverlaps(wave) if pattern.get("switches") else None
     except WaveformError as error:
         print(f"decisions: {error}", file=sys.stderr)
         return 2
@@ -221,6 +253,9 @@ def main(argv):
             print("decisions: no decision edge was timed", file=sys.stderr)
             return 2
         print(f"t_decision_ns = {max(result['decision_times']) * 1e9:.4f}")
+    if delays:
+        print(f"t_nonoverlap_min_ns = {min(delays) * 1e9:.4f}")
+        print(f"t_nonoverlap_max_ns = {max(delays) * 1e9:.4f}")
     if wake:
         print(f"t_wake_ns = {max(wake[0]) * 1e9:.3f}")
         print(f"first_errors = {wake[1]}")

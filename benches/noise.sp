@@ -2,10 +2,9 @@ textor-latch noise: .noise estimate of the hold network and preamplifier, referr
 
 .param vc=0.575 delta=5m
 .param track_s=1 track_r=1 compare=0
+.csparam vc_value={vc}
 
-* A holding capacitor's plates have no dc path, and at -40 C their leakage is too small
-* for the operating point to converge. The 100 TOhm shunt on every node fixes that.
-.options method=gear reltol=1e-4 rshunt=1e14
+.options method=gear reltol=1e-4
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -16,9 +15,10 @@ vclk clk 0 0
 
 * loop-filter model with the test source in series
 * The loop-filter resistors are noiseless so that only the macro is counted. The
-* 100 MOhm path sets vc in the operating point and cuts off near 15 Hz.
+* 10 MOhm path sets vc in the operating point, against the switches' gate leakage, and
+* cuts off near 150 Hz.
 vvc vc_source 0 {vc}
-rdc vc_source lf 100meg noisy=0
+rdc vc_source lf 10meg noisy=0
 cshunt lf 0 10p
 rseries lf lf_mid 10k noisy=0
 cseries lf_mid 0 100p
@@ -47,9 +47,9 @@ ejb jb vdd j 0 -1
 epb pb vdd p 0 -1
 
 * blocks
-xbias vdd 0 ibias pd vbn vcm awake tl_bias
+xbias vdd 0 ibias pd vcm awake tl_bias
 xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
-xpreamp vdd 0 inp inn outp outn vbn en tl_preamp
+xpreamp vdd 0 inp inn outp outn ibias en tl_preamp
 xlatch vdd 0 outp outn clk latch_p latch_n tl_strongarm
 
 * wire loads between blocks
@@ -68,8 +68,21 @@ xcw_outn outn 0 cparasitic c=3f
 rhold_p inp vcm 10meg noisy=0
 rhold_n inn vcm 10meg noisy=0
 
+* operating point of a held capacitor
+* In a track state the other capacitor's plates float, and at -40 C their leakage is too
+* small for the operating point to converge: ngspice fell back to a transient operating
+* point with VC far off. A shunt on every node solved it at some corners only, and left the
+* held bottom plate far from VC, whose open switch then leaked VC away by up to 120 mV.
+* Noiseless 10 GOhm resistors hold the plates where a sample would leave them; they cut
+* off near 8 Hz.
+rkeep_bs xsampler.bs vc 10g noisy=0
+rkeep_br xsampler.br vc 10g noisy=0
+rkeep_ts xsampler.ts vcm 10g noisy=0
+rkeep_tr xsampler.tr vcm 10g noisy=0
+
 .control
 set num_threads=1
+set vc_start = $&vc_value
 
 * gain of the compare state
 tran 1n 3025n
@@ -102,7 +115,7 @@ alterparam track_r=0
 alterparam compare=0
 reset
 op
-let op_error = abs(v(xsampler.bs) - v(vc)) + abs(v(xsampler.ts) - v(vcm))
+let op_error = abs(v(xsampler.bs) - v(vc)) + abs(v(xsampler.ts) - v(vcm)) + abs(v(vc) - $vc_start) / 20
 if op_error gt 1m
   set op_failed = "track C_S"
 end
@@ -122,7 +135,7 @@ alterparam track_r=1
 alterparam compare=0
 reset
 op
-let op_error = abs(v(xsampler.br) - v(vc)) + abs(v(xsampler.tr) - v(vcm))
+let op_error = abs(v(xsampler.br) - v(vc)) + abs(v(xsampler.tr) - v(vcm)) + abs(v(vc) - $vc_start) / 20
 if op_error gt 1m
   set op_failed = "track C_R"
 end

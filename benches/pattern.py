@@ -27,7 +27,14 @@ C_SERIES = 100e-12
 # hold network as seen from VC
 C_HOLD = 2e-12
 C_BOTTOM = 0.03e-12     # mim bottom-plate parasitic
+# The kit's MIM corner scales both by cap_cpara (0.9 to 1.1), which moves the charge a
+# capacitor draws from VC by 10 %. The plan is made at 1.0 and at CAP_STEP, and the deck
+# interpolates with the corner's cap_cpara.
+CAP_STEP = 1.1
 K_TOP = 0.87            # top-plate divider C/(C + Cp + Cin)
+# Share of a top plate's offset whose charge comes back through VC when its capacitor
+# starts tracking again, fitted to the held differences of the typical function run.
+TOP_RETURN = 0.85
 
 # pin timing
 EDGE = 100e-12
@@ -90,8 +97,8 @@ class HoldCapacitor:
         self.top_offset = 0.0    # top plate minus VCM
         self.tracking = False
 
-    def charge_to_track(self, vc):
-        return C_HOLD * (vc + self.top_offset - self.bottom) + C_BOTTOM * (vc - self.bottom)
+    def charge_to_track(self, vc, scale=1.0):
+        return scale * (C_HOLD * (vc + self.top_offset - self.bottom) + C_BOTTOM * (vc - self.bottom))
 
 
 class Sequencer:
@@ -226,6 +233,7 @@ def build(name, phases, cmp_times, pd_intervals, free_cmp=None, v_start=0.575,
 
     t_end = t_end or phases[-1][0] + 1e-6
     current = plan_current(phases, plant_events, sensor, reference, v_start, t_end, tick)
+    current_cap = plan_current(phases, plant_events, sensor, reference, v_start, t_end, tick, scale=CAP_STEP)
     cmp_pulses = [(t, t + (CMP_HIGH if t in free_rises else 10e-9)) for t in cmp_rises]
     return {
         "name": name,
@@ -238,6 +246,7 @@ def build(name, phases, cmp_times, pd_intervals, free_cmp=None, v_start=0.575,
         "pd": pd_intervals,
         "pairs": [p for p in pairs if p["t_fall"] is not None],
         "current": current,
+        "terms": [("(cap_cpara-1)", current_cap, CAP_STEP - 1.0)],
     }
 
 
@@ -258,7 +267,7 @@ def target_at(phases, t, v_start):
     return value
 
 
-def plan_current(phases, plant_events, sensor, reference, v_start, t_end, tick):
+def plan_current(phases, plant_events, sensor, reference, v_start, t_end, tick, scale=1.0):
     """Deadbeat plan: in every step the current that lands VC on the phase's level.
 
     Between changes the steps are tick long. The holding current after a large step decays
@@ -298,14 +307,15 @@ def plan_current(phases, plant_events, sensor, reference, v_start, t_end, tick):
         while pending and pending[0][0] <= t0 + 1e-15:
             _time, kind, cap = pending.pop(0)
             if kind == "track" and not cap.tracking:
-                loop.share(cap.charge_to_track(loop.v1))
+                cap.top_offset *= TOP_RETURN
+                loop.share(cap.charge_to_track(loop.v1, scale))
                 cap.tracking = True
-                loop.c_track += C_HOLD + C_BOTTOM
+                loop.c_track += scale * (C_HOLD + C_BOTTOM)
             elif kind == "hold" and cap.tracking:
                 cap.tracking = False
                 cap.bottom = loop.v1
                 cap.top_offset = 0.0
-                loop.c_track -= C_HOLD + C_BOTTOM
+                loop.c_track -= scale * (C_HOLD + C_BOTTOM)
             elif kind == "short" and not shorted:
                 shorted = True
                 mean = (sensor.bottom + reference.bottom) / 2
@@ -321,12 +331,16 @@ def plan_current(phases, plant_events, sensor, reference, v_start, t_end, tick):
     return points
 
 
-def pwl_linear(base, unit, parameter):
-    """Two plans on one grid as a PWL whose values are base + parameter * unit."""
+def pwl_linear(base, terms):
+    """Plans on one grid as a PWL: base plus, for each (parameter, plan, step), parameter
+    times the change from base to that plan over its step."""
     rows = [("0", "0")]
-    for (t0, t1, i0), (_u0, _u1, i1) in zip(base, unit):
+    for index, (t0, _t1, i0) in enumerate(base):
+        value = f"{i0:.9e}"
+        for parameter, plan, step in terms:
+            value += f"+{parameter}*({(plan[index][2] - i0) / step:.9e})"
         rows.append((f"{max(t0 - TRANSITION / 2, 1e-12):.12g}", None))
-        rows.append((f"{t0 + TRANSITION / 2:.12g}", f"{{{i0:.9e}+{parameter}*({i1 - i0:.9e})}}"))
+        rows.append((f"{t0 + TRANSITION / 2:.12g}", f"{{{value}}}"))
     rows.append((f"{base[-1][1]:.12g}", None))
     lines, last = [], "0"
     for time, value in rows:
@@ -335,19 +349,6 @@ def pwl_linear(base, unit, parameter):
         lines.append(f"{time} {value}")
         last = value
     return lines
-
-
-def pwl_current(points):
-    """Piecewise-constant steps as a PWL, each transition centred on its step boundary."""
-    rows = [(0.0, 0.0)]
-    last = 0.0
-    for t0, t1, value in points:
-        if abs(value - last) > 1e-10:
-            rows.append((max(t0 - TRANSITION / 2, 1e-12), last))
-            rows.append((t0 + TRANSITION / 2, value))
-            last = value
-    rows.append((points[-1][1], last))
-    return rows
 
 
 def pin_rows(levels, t_end, vdd="vdd"):
@@ -392,11 +393,7 @@ def write_case(case, folder=CASES):
     source("vcmp_drive", "cmp_drive", pin_rows(cmp_levels, t_end))
     source("vpd_drive", "pd_drive", pin_rows(pd_levels, t_end))
 
-    if "unit_current" in case:
-        current_rows = pwl_linear(case["current"], case["unit_current"], case["parameter"])
-    else:
-        rows = pwl_current(case["current"])
-        current_rows = [f"{t:.12g} {value:.9e}" for t, value in rows]
+    current_rows = pwl_linear(case["current"], case["terms"])
     lines.append("* charge pump into the loop filter and its twin")
     for element, node in (("icp", "vc"), ("icp_twin", "vc_twin")):
         lines.append(f"{element} 0 {node} pwl(")
@@ -483,13 +480,16 @@ def function_case():
     case = build("function", phases, cmp_times, pd_intervals, v_start=0.5,
                  t_end=t_last + 100e-9,
                  notes="pairs of both signs from 1 mV to 400 mV, a missed CMP and a PD pulse")
+    case["extra"] = {"switches": True}
     return attach_nominal(case, phases)
 
 
 def decision_case():
-    plan = [(+0.5e-3, -0.5e-3), (-0.5e-3, +0.5e-3)] * 3 + [(+0.5e-3, -0.5e-3)]
+    # DOUT may already hold a 1 from power-up, so the first pair times nothing; the next two
+    # time a falling and a rising DOUT
+    plan = [(+0.5e-3, -0.5e-3), (-0.5e-3, +0.5e-3), (+0.5e-3, -0.5e-3)]
     t_first = T_RAMP + 0.5e-6
-    phases, t_last = pairs_to_phases(t_first, plan, v_start=0.0)
+    phases, t_last = pairs_to_phases(t_first, plan, low=450e-9, v_start=0.0)
     cmp_times = [start + 20e-9 for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
     case = build("decision", phases, cmp_times, [], v_start=0.0, relative=True, t_end=t_last + 50e-9,
                  notes="alternating +1 and -1 mV pairs around the corner's vc", tick=200e-9)
@@ -508,25 +508,25 @@ def free_running(t_first, pairs, v_start):
 
 
 def kickback_case():
-    # in lock: +1 mV and -1 mV pairs around the corner's vc, three warm-up pairs first
-    plan = [(+0.5e-3, -0.5e-3), (-0.5e-3, +0.5e-3)] * 3
+    # in lock: +1 mV and -1 mV pairs around the corner's vc, one warm-up pair first
+    plan = [(+0.5e-3, -0.5e-3), (-0.5e-3, +0.5e-3)] * 2
     t_first = T_RAMP + 0.5e-6
-    phases, t_last = pairs_to_phases(t_first, plan, v_start=0.0)
+    phases, t_last = pairs_to_phases(t_first, plan, low=450e-9, v_start=0.0)
     cmp_times = [start + 20e-9 for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
     case = build("kickback", phases, cmp_times, [], v_start=0.0, relative=True, t_end=t_last,
                  notes="pairs in lock at the corner's vc, the last three measured against the twin", tick=200e-9)
-    case["params"] = {"t_measure_from": phases[6][0] - 10e-9, "t_measure_to": t_last}
+    case["params"] = {"t_measure_from": phases[2][0] - 10e-9, "t_measure_to": t_last}
     return attach_nominal(case, phases)
 
 
 def wake_case():
     """Sleeps with a window armed, released at two CMP phases, both polarities, and the special cases.
 
-    CMP runs free through every sleep and its release, and gives one pulse a pair elsewhere,
-    15 ns after the PHI rise, on the same 20 ns grid.
+    CMP runs free into every sleep, across the PHI edges inside it and through its release, and
+    gives one pulse a pair elsewhere, 15 ns after the PHI rise, on the same 20 ns grid.
     """
     held = 1e-3
-    plan = [(0.55, 0.55 - held), (0.55 - held, 0.55)] * 7
+    plan = [(0.55, 0.55 - held), (0.55 - held, 0.55)] * 5 + [(0.55, 0.55 - held)]
     t_first = T_RAMP + 0.5e-6 + CMP_HIGH
     phases, t_last = pairs_to_phases(t_first, plan, high=460e-9, low=540e-9, v_start=0.55)
     rises = [start for start, level, _t in phases if level == 1]
@@ -537,25 +537,30 @@ def wake_case():
         first = grid_start + math.ceil((t_from - grid_start) / CMP_PERIOD) * CMP_PERIOD
         bursts.append((first, t_to, CMP_PERIOD))
 
-    # PD 5 ns after an armed pair end, 1 us long, released 2 ns after a CMP rise (a +1 mV pair)
-    # and 12 ns after one (a -1 mV pair); the pair after a wake-up is void, so sleeps are three
-    # pairs apart
-    for pair_end, offset in ((rises[2], 2e-9), (rises[5], 12e-9)):
-        release = pair_end + 1e-6 + 15e-9 + offset
-        pd_intervals.append((pair_end + 5e-9, release))
-        armed.append((pair_end, release))
+    # PD 5 ns after an armed pair end (a -1 mV pair), 1 us long, released 2 ns after a CMP rise
+    pair_end = rises[2]
+    release = pair_end + 1e-6 + 15e-9 + 2e-9
+    pd_intervals.append((pair_end + 5e-9, release))
+    armed.append((pair_end, release))
 
-    # a wake-up decision 20 ns before a PHI fall: the sample that C_S starts then is void
-    pair_end = rises[8]
+    # a +1 mV pair whose wake-up decision lands 20 ns before a PHI fall, which is 18 ns after a
+    # CMP rise, the other phase; the sample that C_S starts then is void, and the pair after a
+    # wake-up is void too, so sleeps are three pairs apart
+    pair_end = rises[5]
     release = pair_end + 1e-6 + 460e-9 - T_WAKE - T_DECIDE - 20e-9
     pd_intervals.append((pair_end + 5e-9, release))
     armed.append((pair_end, release))
 
     # a sleep entered with READY high and no window armed
-    pd_intervals.append((rises[11] + 200e-9, rises[11] + 1.2e-6))
+    pd_intervals.append((rises[8] + 200e-9, rises[8] + 1.2e-6))
 
+    # CMP runs free into each sleep, across the PHI edges inside it and through its release;
+    # between those it rests, because every edge costs the simulator and PD gates it anyway
     for rise, fall in pd_intervals:
-        burst(rise - 40e-9, fall + 60e-9)
+        burst(rise - 40e-9, rise + 60e-9)
+        for edge in (start for start, _level, _t in phases if rise < start < fall):
+            burst(edge - 40e-9, edge + 40e-9)
+        burst(fall - 60e-9, fall + 60e-9)
     singles = [rise + 15e-9 for rise in rises[1:]]
     singles = [t for t in singles if not any(t_from - 20e-9 <= t <= t_to + 20e-9 for t_from, t_to, _p in bursts)]
     case = build("wake", phases, singles, pd_intervals, free_cmp=bursts, v_start=0.55,
@@ -571,7 +576,7 @@ def pdcurrent_case():
     plan = [(0.55, 0.549), (0.549, 0.55)]
     t_first = T_RAMP + 0.5e-6 + CMP_HIGH
     phases, t_last, free_cmp = free_running(t_first, plan + [(0.55, 0.55)] * 4, 0.55)
-    t_sleep = phases[5][0] + 100e-9
+    t_sleep = phases[3][0] + 100e-9
     t_end = t_sleep + 3.05e-6
     assert t_end <= t_last, "the pattern must keep PHI running through the measurement"
     case = build("pdcurrent", phases, [], [(t_sleep, t_end + 1e-6)], free_cmp=free_cmp, v_start=0.55,
@@ -581,42 +586,52 @@ def pdcurrent_case():
 
 
 def power_case():
-    plan = [(0.55, 0.549), (0.549, 0.55)] * 2
+    plan = [(0.55, 0.549), (0.549, 0.55), (0.55, 0.549)]
     t_first = T_RAMP + 0.5e-6 + CMP_HIGH
     phases, t_last, free_cmp = free_running(t_first, plan, 0.55)
     case = build("power", phases, [], [], free_cmp=free_cmp, v_start=0.55, t_end=t_last,
                  notes="a free 50 MHz CMP and a 1 MHz PHI", tick=200e-9)
-    case["params"] = {"t_measure_from": phases[4][0], "t_measure_to": phases[8][0]}
+    case["params"] = {"t_measure_from": phases[2][0], "t_measure_to": phases[6][0]}
     return attach_nominal(case, phases)
 
 
-def offset_case():
-    """One pair after power-on whose held difference is the deck's parameter dheld (in volts).
+LONGEST_PHASE = 1.4e-6     # longest reference phase of the pin timing
+SLEEP_LIMIT = 20e-6        # longest sleep with a window armed
 
-    The supply ramps in 0.5 us here, because the search runs the deck eight times a sample.
-    """
-    t_ramp = 0.5e-6
-    t_first = t_ramp + 0.5e-6
 
-    def plan(held):
-        phases, t_last = pairs_to_phases(t_first, [(held / 2, -held / 2)], v_start=0.0)
-        cmp_times = [phases[-1][0] + 20e-9]
-        return build("offset", phases, cmp_times, [], v_start=0.0, relative=True, t_end=phases[-1][0] + 60e-9,
-                     notes="one pair after power-on, held difference dheld around the corner's vc",
-                     tick=200e-9), phases
+def longphase_case():
+    """Pairs in lock with the longest reference phase, a CMP pulse 20 ns after each PHI rise."""
+    plan = [(0.5755, 0.5745), (0.5745, 0.5755)] * 2
+    t_first = T_RAMP + 0.5e-6
+    phases, t_last = pairs_to_phases(t_first, plan, high=450e-9, low=LONGEST_PHASE, v_start=0.575)
+    cmp_times = [start + 20e-9 for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
+    case = build("longphase", phases, cmp_times, [], v_start=0.575, t_end=t_last + 100e-9,
+                 notes="1 mV pairs with the longest reference phase")
+    return attach_nominal(case, phases)
 
-    case, phases = plan(0.0)
-    unit, _ = plan(1.0)
-    case["unit_current"] = unit["current"]
-    case["parameter"] = "dheld"
-    case["params"] = {"t_read": phases[-1][0] + 50e-9, "t_sensor": phases[1][0], "t_reference": phases[2][0]}
-    case["t_ramp"] = t_ramp
+
+def longsleep_case():
+    """A sleep longer than the armed-sleep limit, entered with READY high and no window armed."""
+    plan = [(0.5755, 0.5745), (0.5745, 0.5755)] * 2 + [(0.5755, 0.5745)] * 3
+    t_first = T_RAMP + 0.5e-6
+    long_low = SLEEP_LIMIT + 5e-6
+    phases, t_last = pairs_to_phases(t_first, plan, high=450e-9, low=550e-9, v_start=0.575)
+    # the third reference phase is stretched, and the sleep sits inside it
+    stretch = long_low - 550e-9
+    phases = [(start + (stretch if index > 5 else 0.0), level, target)
+              for index, (start, level, target) in enumerate(phases)]
+    t_last += stretch
+    sleep = (phases[5][0] + 200e-9, phases[5][0] + 200e-9 + SLEEP_LIMIT + 2e-6)
+    cmp_times = [start + 20e-9 for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
+    case = build("longsleep", phases, cmp_times, [sleep], v_start=0.575, t_end=t_last + 100e-9,
+                 notes="a sleep of 22 us inside a reference phase, with READY high and no window armed",
+                 tick=500e-9)
     return attach_nominal(case, phases)
 
 
 def all_cases():
     return [function_case(), decision_case(), kickback_case(), wake_case(), pdcurrent_case(), power_case(),
-            offset_case()]
+            longphase_case(), longsleep_case()]
 
 
 def main(argv):

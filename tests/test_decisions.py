@@ -171,3 +171,64 @@ def test_missing_file_exits_nonzero(tmp_path, capsys):
 def test_no_signoff_dir_exits_nonzero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert decisions.main(["function"]) == 2
+
+
+SWITCH_HEADER = ["time", "v(vdd)"] + [f"v(xdut.{name})" for name in decisions.SWITCHES]
+
+
+def write_switches(path, edges, t_end=200e-9, header=SWITCH_HEADER):
+    """Switch controls toggling at the listed times, starting from the given levels."""
+    rows = [" ".join(header)]
+    t = 0.0
+    while t <= t_end:
+        values = [t, VDD]
+        for name in decisions.SWITCHES:
+            start, toggles = edges.get(name, (0, []))
+            level = (start + sum(1 for edge in toggles if edge <= t)) % 2
+            values.append(VDD * level)
+        rows.append(" ".join(f"{v:.6e}" for v in values[:len(header)]))
+        t += 0.01e-9
+    path.write_text("\n".join(rows) + "\n")
+
+
+def switches_wave(tmp_path, edges, **options):
+    path = tmp_path / "switches.dat"
+    write_switches(path, edges, **options)
+    return decisions.Waveform(path, ("v(vdd)",) + tuple(f"v(xdut.{name})" for name in decisions.SWITCHES))
+
+
+def test_nonoverlap_known_answer(tmp_path):
+    # C_R sampled at 50 ns (RT then RB 0.4 ns later), C_S tracks 0.7 ns after RB opens
+    edges = {"rt": (1, [50e-9]), "rb": (1, [50.4e-9]), "st": (0, [51.1e-9]), "sb": (0, [51.1e-9]),
+             "p": (1, [])}
+    delays = decisions.nonoverlaps(switches_wave(tmp_path, edges))
+    assert min(delays) == pytest.approx(0.4e-9, abs=0.02e-9)
+    assert max(delays) == pytest.approx(0.7e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("gaps", [(0.3e-9, 1.2e-9), (1.2e-9, 0.3e-9)])
+def test_nonoverlap_extremes_in_both_orders(tmp_path, gaps):
+    # a window: X closes after RB opens, then J closes after P opens
+    edges = {"rb": (1, [40e-9]), "x": (0, [40e-9 + gaps[0]]), "p": (1, [60e-9]), "j": (0, [60e-9 + gaps[1]])}
+    delays = decisions.nonoverlaps(switches_wave(tmp_path, edges))
+    assert min(delays) == pytest.approx(0.3e-9, abs=0.02e-9)
+    assert max(delays) == pytest.approx(1.2e-9, abs=0.02e-9)
+
+
+def test_unrelated_edges_are_not_counted(tmp_path):
+    # ST closes 100 ns after RB opened, far outside any interlock, plus one real pair
+    edges = {"rb": (1, [20e-9]), "st": (0, [120e-9]), "rt": (1, [150e-9]), "sb": (0, []),
+             "p": (1, [])}
+    edges["rb"] = (1, [20e-9, 149e-9, 150.5e-9])
+    delays = decisions.nonoverlaps(switches_wave(tmp_path, edges))
+    assert delays == [pytest.approx(0.5e-9, abs=0.02e-9)]
+
+
+def test_nonoverlap_without_edges_fails(tmp_path):
+    with pytest.raises(decisions.WaveformError):
+        decisions.nonoverlaps(switches_wave(tmp_path, {"p": (1, [])}))
+
+
+def test_nonoverlap_missing_switch_fails(tmp_path):
+    with pytest.raises(decisions.WaveformError):
+        switches_wave(tmp_path, {}, header=SWITCH_HEADER[:-1])
