@@ -74,7 +74,8 @@ while n < 3
   let high = (v(ready)[last] gt half) + (v(xseq.valid_s)[last] gt half) + (v(xseq.valid_r)[last] gt half)
   let high = high + (v(xseq.armed)[last] gt half) + (v(xseq.arm)[last] gt half) + (v(x)[last] gt half)
   let high = high + (v(j)[last] gt half) + (v(xseq.por)[last] gt half)
-  meas tran t_release when v(xseq.por)=half fall=last
+  let por_above_half = v(xseq.por) - 0.5 * v(vdd)
+  meas tran t_release when por_above_half=0 fall=last
   let release_ns = (t_release - t_ramp) * 1e9
   echo "ramp $&t_ramp s: $&high flags high at the end, reset released $&release_ns ns after the ramp"
   let errors = errors + high

@@ -102,23 +102,30 @@ xpb ctl_n on_d VDD VDD sg13_lv_pmos w=3.4u l=0.2u ; as the control output
 .subckt tl_seq VDD VSS PHI CMP PD AWAKE OUTP OUTN ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY
 
 * power-on reset
-* The timer is held empty until vdd stands a diode and a pmos threshold above vss,
-* so the reset asserts at any ramp rate. The detector branch is cut by the released
-* reset and draws nothing afterwards, so a later supply dip is not detected.
-xdetr VDD det_ref VSS rppd w=0.5u l=192u ; 100 kOhm, a few uA while the reset is held, rppd because rhigh stalled gear integration
-xdetd det_ref det_ref det_foot VSS sg13_lv_nmos w=5u l=0.5u ; wide diode, near one threshold at a few uA
-xdets det_foot por VSS VSS sg13_lv_nmos w=1u l=0.13u ; cuts the branch once the reset is released
+* The timer is held empty until vdd stands a diode and a pmos threshold above vss, so the
+* reset asserts at any ramp rate. The released reset opens the detector branch, which then
+* draws nothing, so a later supply dip is not detected. A Schmitt trigger reads the timer,
+* so the release is one fast edge that the slow detector loop cannot pull back.
+xdets det_top por_n VDD VDD sg13_lv_pmos w=1u l=0.13u ; opens the branch once released, above the resistor so that no node floats
+xdetr det_top det_ref VSS rppd w=0.5u l=192u ; 100 kOhm, a few uA while the reset is held, rppd because rhigh stalled gear integration
+xdetd det_ref det_ref VSS VSS sg13_lv_nmos w=5u l=0.5u ; wide diode, near one threshold at a few uA
+xdetc det_ref por_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; grounds the open branch, whose decay through the diode stalled gear integration
 xdetp supply_ok det_ref VDD VDD sg13_lv_pmos w=2u l=0.13u ; conducts once vdd clears det_ref by a threshold
 xdetn supply_ok VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ; weak pull-down, supply low by default
 xdeti VDD VSS supply_ok supply_low tl_seq_inv
 xporh por_cap supply_low por_hold VSS sg13_lv_nmos w=1u l=0.13u ; empties the timer while the supply is low
 xporr por_hold por VSS VSS sg13_lv_nmos w=1u l=0.13u ; acts only during the reset, so a release is final
 xporc por_cap VSS VDD VDD sg13_lv_pmos w=0.15u l=3u ; weak charger sets the release delay
-xporl por_cap por VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; latches the release, so the slow detector loop cannot pull the timer back
 xporm VSS por_cap cap_cmim w=12u l=12u ; 0.22 pF sets the reset release after a fast ramp
 xporw por_cap VSS cparasitic c=2.9f ; bottom plate, 0.02 fF/um2 of the 144 um2 MIM
-xpsn por_sense por_cap VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak pull-down puts the trip high on the ramp
-xpsp por_sense por_cap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; strong pull-up keeps the reset asserted
+
+* schmitt trigger on the timer
+xpsp1 por_pm por_cap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; holds the reset asserted while the timer is low
+xpsp2 por_sense por_cap por_pm VDD sg13_lv_pmos w=0.6u l=0.13u ; stack of two with the hysteresis tap
+xpsn2 por_sense por_cap por_nm VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two with the hysteresis tap
+xpsn1 por_nm por_cap VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; stack of two with the hysteresis tap
+xpspf por_pm por_sense VSS VDD sg13_lv_pmos w=0.3u l=0.13u ; hysteresis feedback
+xpsnf por_nm por_sense VDD VSS sg13_lv_nmos w=0.3u l=0.13u ; hysteresis feedback, raises the release threshold
 xpor1 VDD VSS por_sense por_n tl_seq_inv
 xpor2 VDD VSS por_n por tl_seq_inv
 
