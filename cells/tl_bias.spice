@@ -8,9 +8,11 @@ xpdbn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; replica enable gate
 * The diode keeps its external current through power-down, so the reservoir and the
 * mirror gates stay charged, and the tails are switched off by their enable devices. A
 * switch on the gate line left it to recharge at every wake-up. The reservoir is kept
-* small because a large one slows the tail's final approach.
+* small because a large one slows the tail's final approach. It is a gate capacitor: the
+* kit's MIM model puts 55 mOhm in series with its plate, and that 20 fs pole on a node fed
+* only by the pin current stopped transients with a timestep too small.
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ; one mirror unit at 10 uA
-xcres IBIAS VSS cap_cmim w=16u l=16u ; 390 fF, fastest tail settling at the fast corner
+xcres VSS IBIAS VSS VSS sg13_lv_nmos w=6.5u l=6u ; about 400 fF near threshold, fastest tail settling at the fast corner
 
 * vcm replica
 * The replica is a full copy of one preamplifier half (80 uA) rather than a scaled

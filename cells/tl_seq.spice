@@ -111,7 +111,7 @@ xdetr det_top det_ref VSS rppd w=0.5u l=192u ; 100 kOhm, a few uA while the rese
 xdetd det_ref det_ref VSS VSS sg13_lv_nmos w=5u l=0.5u ; wide diode, near one threshold at a few uA
 xdetc det_ref por_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; grounds the open branch, whose decay through the diode stalled gear integration
 xdetp supply_ok det_ref VDD VDD sg13_lv_pmos w=2u l=0.13u ; conducts once vdd clears det_ref by a threshold
-xdetn supply_ok VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ; weak pull-down, supply low by default
+xdetn supply_ok por VSS VSS sg13_lv_nmos w=0.15u l=4u ; weak pull-down, supply low by default, off once released so that it draws nothing
 xdeti VDD VSS supply_ok supply_low tl_seq_inv
 xporh por_cap supply_low por_hold VSS sg13_lv_nmos w=1u l=0.13u ; empties the timer while the supply is low
 xporr por_hold por VSS VSS sg13_lv_nmos w=1u l=0.13u ; acts only during the reset, so a release is final
