@@ -35,7 +35,7 @@ signoff: layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# outside CI: each block's shortest bench at the crossings of the corners
+# crossing runs, kept out of CI
 # the table is copied out of build/signoff, which the next run empties
 crossings: layout
 	@mkdir -p build/crossings

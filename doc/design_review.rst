@@ -4,8 +4,9 @@ Design review
 The plan of textor-latch was reviewed before design work by reading only. Each line
 below is a fault that was shown with a concrete case, the fix now in the design, and
 the bench or run that covers it with what that run showed. The results are from the
-sign-off run named in the README, on the schematic with estimated wire loads, at the
-typical, slow, slow_cold and fast corners unless a line says otherwise.
+sign-off run named in the README, with the sampler, preamplifier and both latches
+extracted from their layouts and the bias and sequencer as schematics, at the typical,
+slow, slow_cold and fast corners unless a line says otherwise.
 
 First review
 ------------
@@ -65,10 +66,9 @@ First review
        flag a decision on undefined charge.
      - serious
      - A power-on reset in tl_seq clears the window, the valid flags and READY.
-     - every whole-circuit bench starts with a VDD ramp of 1 us (0.5 us in the offset
-       bench), and the function bench counts any READY rise from the time the supply is
-       at 90 % as an extra decision. No error at any corner. The 1 ms ramp is not run
-       yet.
+     - every whole-circuit bench starts with a VDD ramp of 1 us, and the function bench
+       counts any READY rise from the time the supply is at 90 % as an extra decision. No
+       error at any corner. The reset bench of R17 ramps 1 us, 100 us and 1 ms.
    * - R7
      - The noise budget left out the floating top plates, 2kT(1/C + 1/C_in), and
        referred the compare state over the preamplifier gain alone, missing the
@@ -76,26 +76,28 @@ First review
      - serious
      - C is 2 pF, the input devices are 20 um2 each, the term is budgeted, and every
        noise state is referred to the held difference.
-     - noise bench: 0.387 mV at worst (slow), an estimate.
+     - noise bench: 0.368 mV at worst (slow), an estimate.
    * - R8
      - A 10 um2 input device gave 2.0 mV of pair offset through the divider, most of the
        3 mV stretch.
      - moderate
      - Input devices of 20 um2. The offset budget includes k, the latch and the loads.
-     - offset bench, 30 samples at typical: sigma 1.44 mV.
+     - offset bench on the core, 30 samples at typical: sigma 1.89 mV.
    * - R9
      - Gate leakage of 0.63 nA at ff and 105 C on a held top plate droops it by
        0.3 mV/us, and C_S holds a phase longer than C_R.
      - serious
      - The gate parking of R1 keeps the preamplifier gates off the held plates.
-     - 1 kHz PHI hold at fast and 105 C. Not run yet (signoff/pending).
+     - the droop bench of R18: junction leakage at the switches, not the preamplifier
+       gates, limits the reference phase to 1.4 us at the fast corner and 105 C, so a
+       1 kHz hold there was not run; the lowest PHI frequency is on the pending list.
    * - R10
      - At fast and VC = 0.35 V only the NMOS of S_SB conducts, and its injection is
        0.3 to 0.4 mV at VC.
      - minor
      - The kickback budget carries 0.30 mV for switch injection. The worst edge sums to
        0.5 mV against 1 mV.
-     - kickback bench at vc = 0.35 and 0.8 V: 0.68 mV at worst (fast, vc = 0.35 V).
+     - kickback bench at vc = 0.35 and 0.8 V: 0.528 mV at worst (slow_cold, vc = 0.35 V).
 
 Second review
 -------------
@@ -140,9 +142,72 @@ Second review
      - serious
      - A sleep longer than the droop limit may start only with no window armed and READY
        high. That is a rule at the macro's pins.
-     - a long-sleep case is not built yet (signoff/pending).
+     - the long-sleep case in the crossing runs, at the fast corner and 105 C.
    * - R15
      - The accumulator had no defined clock or READY handshake.
      - moderate
      - The accumulator steps once on each READY rise.
      - the accumulator is not built yet (signoff/pending).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The decision run at the fast corner and vc = 0.575 V stopped with a timestep too
+       small at the IBIAS node, right after a decision edge. The node was fed by an ideal
+       current source alone, its reservoir was a kit MIM with 55 mOhm in series in its
+       model, and a transmission gate with microvolts across it joined the mirror gate
+       line to it. Removing any one of them let that run through and stopped another at
+       the same node.
+     - serious
+     - The mirror gate line stays on the bias diode, and power-down switches the tails off
+       by their enable devices, so nothing is switched at the node and no charge is
+       shared at release. The reservoir is a gate capacitor. The benches feed IBIAS from a
+       source with 10 MOhm of output resistance and the pin's 1 pF.
+     - decision bench: all twelve runs finish. The worst is 0.816 ns (slow, vc = 0.35 V), and every whole-circuit run finishes at every corner.
+   * - R17
+     - The RC power-on reset follows the supply on slow ramps, so on a 1 ms ramp at the
+       fast corner and 105 C it never asserts, and flags that come up set stay set.
+     - serious
+     - A supply detector (a diode, a pmos threshold and a 100 kOhm rppd) holds the reset
+       timer empty until vdd clears a diode and a pmos threshold, at any ramp rate. The
+       released reset cuts the detector branch and latches the timer full, so it draws
+       no current afterwards.
+     - reset bench (row reset_errors): 1 us, 100 us and 1 ms ramps with every sequencer
+       flag pulled toward its unsafe state by 10 nA. No flag left set at any corner, and none at the crossings.
+   * - R18
+     - No lowest PHI frequency was derived. Junction leakage at the fast corner and
+       105 C lets the floating bottom plate of a held capacitor drift by several mV/us,
+       its top plate follows, and the top-plate switches then leak the held charge.
+     - serious
+     - The longest reference phase (PHI low) is derived from the droop at the fast
+       corner and 105 C and stated in the pin timing, with the droop limit of a sleep
+       with a window armed. A sleep longer than that limit may start only with no window
+       armed and READY high.
+     - droop bench (rows droop_phase and droop_sleep), and the longest-phase and
+       long-sleep cases in the crossing runs. 0.084 mV over a 1.4 us reference phase and 0.009 mV over a 20 us armed sleep, at the fast corner and 105 C.
+   * - R19
+     - The recovery pairs after +400 and -400 mV held -1.62 and +1.61 mV instead of
+       1 mV, because the stimulus plan took the whole top-plate offset left by a window
+       as charge drawn from VC when the capacitor tracks again.
+     - moderate
+     - The plan returns a fitted share (0.85) of the top-plate offset through VC, and
+       scales the hold capacitors with the kit's MIM corner.
+     - function bench at typical. The recovery pairs hold -1.021, +1.026, -1.023 and +1.000 mV.
+   * - R20
+     - CI used about 237 CPU-minutes, 150 of them in an offset search of eight
+       whole-circuit transients a sample.
+     - serious
+     - The offset search runs on the core alone, and the whole-circuit patterns repeat no
+       pair that a row does not need (decision three pairs, kickback four, power three).
+       .ci/run prints its user time.
+     - the CI run named in the README. 100.5 CPU-minutes of user time, 16.8 minutes of wall time on 8 cores.

@@ -152,13 +152,23 @@ Latch decision stepped over at wake-up
    reltol=1e-4 for every bench, which decides that wake-up correctly, agrees within
    0.1 ns with the trtol=1 run and runs the seed 12 sample through.
 
-Timestep too small at the bias input (open)
+Timestep too small at the bias input
    With gear and reltol=1e-4, the decision bench at the fast corner and vc = 0.575 V
-   stops with a timestep too small at the IBIAS node 6.5 us into the run. A 1 TOhm
-   shunt from every node to ground (rshunt) let that run through, but then the function
-   bench at the fast corner stopped the same way at 7.5 us, and one first decision of
-   the wake bench at the fast corner came out wrong. The shunt was taken out again. The
-   decision row stays on the pending list until the fast runs converge.
+   stopped with a timestep too small at the IBIAS node 1 ns after a decision edge. A
+   1 TOhm shunt on every node moved the failure to the function bench and was taken out.
+   The node was fed by an ideal current source alone, its reservoir was a kit MIM, whose
+   model puts 55 mOhm in series with the plate (a 20 fs pole), and a transmission gate
+   with microvolts across it joined the mirror gate line to it. Each single change (a gate
+   capacitor for the MIM, the pin's 1 pF, 10 MOhm of source resistance, a resistor for the
+   gate) let one run through and stopped another at the same node: the wake bench at the
+   fast corner, the function bench at slow_cold and the power-down bench at the fast
+   corner and 105 C, each near a decision edge or the power-on release. Fix: the mirror
+   gate line stays on the diode, power-down switches the tails by their enable devices,
+   the reservoir is a gate capacitor, and the benches feed IBIAS through 10 MOhm of source
+   resistance and the pin's 1 pF. With the switched gate line, the wake bench at the fast
+   corner also decided one first decision after wake-up wrongly on the extracted blocks,
+   because VBN was still recharging when AWAKE fired; with the gate line kept on, every
+   first decision is right.
 
 Function bench over its run time
    The first function pattern had 17 pairs (19 us) and took 3.3 minutes at typical.
@@ -183,11 +193,146 @@ Noise bench
    alterparam with two parameters on one line changed only the first, so the compare
    state ran with S_X open. Fix: one alterparam a line. At slow_cold the operating point
    of a track state failed silently because the held plates have no DC path and almost
-   no leakage at -40 C, and ngspice went on with stale vectors. Fix: a 100 TOhm shunt
-   on every node in that deck, and a check of each state's operating point that prints
+   no leakage at -40 C, and ngspice went on with stale vectors. Fix then: a 100 TOhm
+   shunt on every node in that deck, and a check of each state's operating point that prints
    an error and no figure when it is off. A 1 GOhm DC path for VC left VC 4 mV low from
-   leakage, so the path is 100 MOhm (noiseless). The compare state's floating top
+   leakage, so the path was 100 MOhm (noiseless). The compare state's floating top
    plates take their operating point from noiseless 10 MOhm resistors to VCM, because
    10 GOhm let leakage pull them 0.13 V away. ngspice's per-device noise totals are
    wrong for the kit's OSDI devices, so only the named noise sources were added up when
    the figure was broken down.
+
+Noise bench on the extracted blocks
+   With the extracted sampler, the operating point of a track state failed again at
+   slow_cold, and ngspice fell back to a transient one with VC at 33 mV, which the check
+   of the bottom plate against VC did not see. A 1 TOhm shunt solved slow_cold but not
+   typical, and it left the held bottom plate far from VC, whose open switch leaked VC
+   away by up to 120 mV through its dc path. Fix: noiseless 10 GOhm resistors hold each
+   held plate where a sample leaves it, the shunt is gone, VC's dc path is 10 MOhm
+   against the switches' gate leakage, and the check also compares VC with its setting.
+
+Power-on reset
+--------------
+
+RC reset followed slow supply ramps
+   The RC power-on reset charged its timer through a weak PMOS, so on a slow ramp the
+   timer followed the supply and the reset never asserted. An RC estimate put the
+   failure at a 1 ms ramp at the fast corner and 105 C. Fix: a supply detector holds the
+   timer empty until vdd clears a diode and a pmos threshold, and the released reset
+   cuts the detector and latches the timer full.
+
+Detector loop oscillated at the release
+   The detector is switched off by the released reset, and the first version fed that
+   back to the timer's discharge path, which made a negative feedback loop with a delay.
+   At the release on a 100 us ramp the loop ran into a fast oscillation and the
+   transient stopped with a timestep too small. A PMOS gated by the reset, which latched
+   the timer full, stopped the oscillation but came up in its released state at the
+   crossings with ff transistors at 105 C and at 27 C with slow passives: the reset
+   output started low, the latch held the timer at the supply, and the reset never
+   asserted on the 100 us and 1 ms ramps. Fix: the timer is read by a Schmitt trigger,
+   which has one state while the timer is empty, and the release is one fast edge that
+   turns the discharge path off before the detector can act on it.
+
+Floating node under the detector switch
+   The detector branch was first cut by an NMOS under the diode. Once it opened, the
+   node between them floated on leakage, and a kickback run at slow_cold stopped with a
+   timestep too small at the release, near the end of the supply ramp. Fix: the branch
+   is opened by a PMOS above the resistor, so the resistor ties the cut node to the
+   diode.
+
+High-resistance poly stalled the transient
+   The first detector resistor was an rhigh, and its transient stopped with a timestep
+   too small at the first release under gear integration. The same resistor in rppd
+   runs through. Fix: rppd, 100 kOhm.
+
+Gear integration flipped a flag at the release
+   On the 1 us ramp at typical, with the default truncation tolerance and 5 ns steps,
+   the master latch of a valid flag came out set after the reset released, although a
+   run with 0.2 ns steps leaves it clear. The step had crossed the release edge. Fix in
+   the reset bench: trtol=1, which gives the 0.2 ns result with 5 ns steps allowed.
+
+Droop
+-----
+
+Held difference droops at the fast corner and 105 C
+   While C_S holds a reference phase, its bottom plate floats, and the PMOS drain
+   junctions of S_SB and S_X push about 0.6 nA into it at the fast corner and 105 C.
+   The bottom plate then moves by several mV/us, the top plate follows it away from VCM,
+   and the top-plate switches start to leak the held charge. The held difference
+   droops by about 0.03 mV after a 1 us reference phase, 0.3 mV after 3 us and 1.1 mV
+   after 10 us (droop bench, vc = 0.575 V, extracted sampler). No fix in this design: the
+   pin timing states the longest reference phase.
+
+Droop bench operating point and step
+   A 100 MOhm path that set the VC operating point let the switch leakage at 105 C move
+   VC by about 190 mV. A 100 ns charge pulse for a 400 mV step pushed VC above VDD,
+   forward-biased the switch junctions and corrupted the held charge. Fix: 1 MOhm for the
+   operating point and a current step as slow as a charge pump's (300 ns for 1 mV,
+   10 us for 400 mV). A deck parameter is not a vector in the control section, and a
+   vector made before a tran is gone after it: the hold time comes in by .csparam, and
+   the figures that outlive a tran are kept as variables.
+
+Stimulus
+--------
+
+Recovery pairs held 60 % more than planned
+   The pairs after +400 and -400 mV held -1.62 and +1.61 mV instead of 1 mV. The
+   stimulus plan took the whole top-plate offset left by a window as charge drawn from
+   VC when the capacitor tracks again, and the error scaled with the size of the pair
+   before. Replaying the plan's current through the model against the function run at
+   typical gave the share that really returns through VC. Fix: 0.85 of the offset,
+   fitted on the extracted sampler.
+
+Layout
+------
+
+Generator tie rings and pads
+   The kit's MOS generator, with poly contacts on one side only, placed the tie ring too
+   close to the far gate end (pSD.i, pSD.j), left 0.08 um between gate pads on Metal1
+   (M1.b), and left pads below the minimum area (M1.d). Fix in the sampler: both contact
+   rows drawn and bridged by a Metal1 bar. In the StrongARM an output landing arm left a
+   notch against its gate column (M1.b), fixed by starting the arm at the column edge.
+
+Via grid on small pads
+   Via cuts drawn in the top cell sat off centre on the 0.21 um gate pads of the
+   preamplifier (V1.c, V1.c1, M1.d), because Magic places cuts on a fixed grid. Fix:
+   the generator's own gate vias are kept and only via2 is drawn in the top cell.
+
+Metal2 area and spacing
+   The preamplifier's gate pads were below the Metal2 area rule and its tail gate row
+   sat 0.105 um from the source and drain strips (M2.d, M2.b). Fix: source and drain
+   vias shortened to 90 % of the strip and the gate pads joined in Metal2. The sampler's
+   0.5 um park device had its gate via 0.12 um from its drain via, fixed with hand-drawn
+   source and drain vias.
+
+Identical cell placed on itself
+   Magic does not place a cell exactly on an identical one, and the second band-limit
+   capacitor of the preamplifier was silently missing. Fix: the box is moved to each
+   device's place before it is generated.
+
+Labels on generator cells
+   VBN and EN were labelled on the gate bars inside the device cells, which LVS does not
+   see as top-cell ports. Fix: Metal2 runs drawn in the top cell carry the labels.
+
+Pair dummies kept by LVS
+   The preamplifier's end dummies have source and drain on the tail and the gate on VSS,
+   so LVS does not drop them as shorted. Fix: the dummy is written in the schematic.
+
+Missing EXTBlock
+   Magic writes rppd without the EXTBlock layer that the kit's rule decks need. Fix: the
+   preamplifier script adds 111/0 over the resistor bodies and ends with KLayout.
+
+Supply short through the tie rings
+   After the sampler's switch rows moved, its bottom VSS strap landed on the VDD tie
+   rings. Fix: the strap runs below the rings.
+
+Wiring asymmetry gave offset
+   The first StrongARM drawing passed DRC and LVS, but the extracted latch decided a
+   +1 mV cycle wrongly at slow_cold: 1.3 mV of offset against 0.001 mV in the schematic,
+   from 0.3 to 0.4 fF of unequal input coupling and pair drain capacitance, at 7 to 14 mV
+   per fF. Fix: an interdigitated pair that is point-symmetric with its straps, input
+   buses between VSS shields, and shielded output cross wires, which leave 0.02 to
+   0.05 mV. The first sampler drawing coupled 17.9 fF between the two top plates, which
+   turned the charge that S_SB injects into 0.045 to 0.065 mV of held error. Fix: each
+   capacitor's units chained diagonally and grounded TopMetal1 between the rows, which
+   leave 2.4 fF.
