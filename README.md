@@ -75,7 +75,8 @@ Project rows:
 
 The four drawn blocks end at `SIGNOFF PASS` (drc, lvs, pex and their row). CI took 100.5
 CPU-minutes of user time and 16.8 minutes of wall time on 8 cores in that run. The crossings
-of the corners, which are not part of CI, are in doc/crossings.rst.
+of the corners, which are not part of CI, are on the Crossing runs page in doc/, with two
+misses of the wake run that come from the integration and are on the pending list.
 
 The rows that are not met yet, and every part of the specification not built yet, are listed
 with their reasons in [signoff/pending](signoff/pending).
