@@ -179,9 +179,9 @@ Review of the first circuit
        fast corner and 105 C it never asserts, and flags that come up set stay set.
      - serious
      - A supply detector (a diode, a pmos threshold and a 100 kOhm rppd) holds the reset
-       timer empty until vdd clears a diode and a pmos threshold, at any ramp rate. The
-       released reset cuts the detector branch and latches the timer full, so it draws
-       no current afterwards.
+       timer empty until vdd clears a diode and a pmos threshold, at any ramp rate. A
+       Schmitt trigger reads the timer, and the released reset opens the detector branch,
+       so it draws no current afterwards.
      - reset bench (row reset_errors): 1 us, 100 us and 1 ms ramps with every sequencer
        flag pulled toward its unsafe state by 10 nA. No flag left set at any corner, and none at the crossings.
    * - R18
