@@ -124,6 +124,22 @@ Unequal load from the decision detector
    millivolts. Fix: an identical inverter on each output, with its trip point below the
    common-mode dip, followed by a NOR2.
 
+Interlock over 1 ns at the slow corners
+   With the plain inverter checks, the function run of the first full circuit gave
+   break-before-make gaps of 1.03 to 1.06 ns at slow and slow_cold, over the 1 ns limit.
+   The stacked pull-up of the NOR2 that closes ST and the long-channel PMOS of the
+   inverters that read the controls back were the slow stages. Fix: that NOR2 with
+   2.4 um pull-ups, and a wider short-channel inverter (tl_seq_inv_fast) for each
+   read-back and control driver on the interlock path; the largest gap is 0.979 ns at
+   slow in the CI run of 25bfea1 (extracted leaves).
+
+Flag master flipped at the reset release
+   The flags were first cleared through a NAND in the master's loop. The reset input
+   rising at the release kicked that loop, and in a transient with 5 ns steps the master
+   came out set, so the decision bench started armed. Fix: the master is cleared by an
+   NMOS pull-down that overpowers the input pass gate, and its gate falling at the
+   release pushes the master further low.
+
 Benches
 -------
 
@@ -169,6 +185,11 @@ Timestep too small at the bias input
    corner also decided one first decision after wake-up wrongly on the extracted blocks,
    because VBN was still recharging when AWAKE fired; with the gate line kept on, every
    first decision is right.
+
+Decision pattern timed one polarity
+   The first decision pattern repeated two pairs. DOUT may hold a 1 from power-up, so the
+   first pair times nothing, and the second timed only a falling DOUT. Fix: three pairs,
+   whose last two time a falling and a rising DOUT.
 
 Function bench over its run time
    The first function pattern had 17 pairs (19 us) and took 3.3 minutes at typical.
@@ -240,6 +261,14 @@ Floating node under the detector switch
    is opened by a PMOS above the resistor, so the resistor ties the cut node to the
    diode.
 
+Detector pull-down drew current after the release
+   Once the detector branch was opened above its resistor, det_ref sat at ground after
+   the release, the detector PMOS stayed fully on, and the always-on weak pull-down on
+   supply_ok drew 6 uA against it from then on, which the power-down bench showed.
+   Fix: the pull-down is gated by the reset, so it is off once the reset is released;
+   the power-down current is 0.72 uA at the fast corner and 105 C in the CI run of
+   25bfea1 (extracted leaves).
+
 High-resistance poly stalled the transient
    The first detector resistor was an rhigh, and its transient stopped with a timestep
    too small at the first release under gear integration. The same resistor in rppd
@@ -282,6 +311,12 @@ Recovery pairs held 60 % more than planned
    before. Replaying the plan's current through the model against the function run at
    typical gave the share that really returns through VC. Fix: 0.85 of the offset,
    fitted on the extracted sampler.
+
+Recovery pair off at slow_cold from the MIM corner
+   With the fitted return share, the function run at slow_cold decided one recovery pair
+   wrongly: it held 0.33 mV instead of 1 mV, because the plan took the hold capacitors at
+   their nominal value while the corner scales them by cap_cpara. Fix: the plan is made at
+   cap_cpara 1.0 and 1.1, and the deck interpolates with the corner's value.
 
 Layout
 ------
