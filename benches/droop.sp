@@ -65,31 +65,27 @@ xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_samp
 xpreamp vdd 0 inp inn outp outn ibias en tl_preamp
 
 * in lock, vc moves by 1 mV in 300 ns between the samples: the error of the held
-* difference after a reference phase of t_phase against one of 0.5 us. Out of lock, vc
-* moves by +400 mV and -400 mV in 10 us around the middle of its range, and the droop
-* rate is taken between phases of 12 us and 22 us. Last, the drift of the held difference
-* in a sleep of t_sleep with the window armed.
+* difference after a reference phase of t_phase against one of 0.5 us. The top-plate
+* divider k that refers the top plates back to vc comes from two pairs out of lock, vc
+* moved by +400 mV and -400 mV in 10 us around the middle of its range. Last, the drift
+* of the held difference in a sleep of t_sleep with the window armed.
 .control
 set num_threads=1
 set vc_start = $&vc_value
-let dvcs = vector(6)
-let holds = vector(6)
+let dvcs = vector(4)
+let holds = vector(4)
 let dvcs[0] = 1e-3
 let dvcs[1] = 1e-3
 let dvcs[2] = 0.4
-let dvcs[3] = 0.4
-let dvcs[4] = -0.4
-let dvcs[5] = -0.4
+let dvcs[3] = -0.4
 let holds[0] = 0.5e-6
 let holds[1] = t_phase_value
 let holds[2] = 12e-6
-let holds[3] = 22e-6
-let holds[4] = 12e-6
-let holds[5] = 22e-6
-let tops = vector(6)
-let helds = vector(6)
+let holds[3] = 12e-6
+let tops = vector(4)
+let helds = vector(4)
 let run_index = 0
-while run_index < 6
+while run_index < 4
   let dvc_now = dvcs[run_index]
   let hold_now = holds[run_index]
   let move_now = 300e-9 + (run_index gt 1) * 9.7e-6
@@ -113,16 +109,11 @@ while run_index < 6
   let helds[run_index] = vc_s - vc_r
   let run_index = run_index + 1
 end
-let k = (tops[2] - tops[4]) / (helds[2] - helds[4])
+let k = (tops[2] - tops[3]) / (helds[2] - helds[3])
 let errors = tops / k - helds
 let droop_mv = abs(errors[1] - errors[0]) * 1e3
-let rate_up = (errors[3] - errors[2]) / 10 * 1e3
-let rate_down = (errors[5] - errors[4]) / 10 * 1e3
-let rate_400_mv_per_us = max(abs(rate_up), abs(rate_down))
 echo "top-plate divider k = $&k"
-echo "out of lock: droop $&rate_up mV/us after +400 mV, $&rate_down mV/us after -400 mV"
 echo "droop_mv = $&droop_mv"
-echo "rate_400_mv_per_us = $&rate_400_mv_per_us"
 set divider = $&k
 let sleep_start = 2.1e-6
 let sleep_end = sleep_start + t_sleep_value

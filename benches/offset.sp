@@ -95,7 +95,7 @@ xdetect_np detect_n latch_n vdd vdd sg13_lv_pmos w=0.15u l=2u
 * top-level wire loads
 xcw_vc vc 0 cparasitic c=8f
 xcw_vcm vcm 0 cparasitic c=15f
-xcw_vbn ibias 0 cparasitic c=6f
+xcw_ibias ibias 0 cparasitic c=6f
 xcw_awake awake 0 cparasitic c=4f
 xcw_inp inp 0 cparasitic c=3f
 xcw_inn inn 0 cparasitic c=3f

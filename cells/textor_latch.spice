@@ -10,7 +10,7 @@ xseq VDD VSS PHI CMP PD AWAKE LATCH_P LATCH_N ST STB SB SBB RT RTB RB RBB X XB J
 * wire loads between blocks, from a floorplan of about 120 um by 90 um
 xcw_vc VC VSS cparasitic c=8f            ; pin to the bottom-plate switches
 xcw_vcm VCM VSS cparasitic c=15f         ; bias corner to sampler and both park switches
-xcw_vbn IBIAS VSS cparasitic c=6f      ; bias diode to the preamplifier tail
+xcw_ibias IBIAS VSS cparasitic c=6f    ; bias diode to the preamplifier tail
 xcw_awake AWAKE VSS cparasitic c=4f
 xcw_inp INP VSS cparasitic c=3f          ; short, join switches sit at the preamp
 xcw_inn INN VSS cparasitic c=3f

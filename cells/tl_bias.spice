@@ -50,7 +50,7 @@ xaw2p AWAKE aw1 VDD VDD sg13_lv_pmos w=2u l=0.13u ; drives the sequencer input a
 xaw2n AWAKE aw1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the sequencer input and its wire
 
 * wire loads
-xcvbn IBIAS VSS cparasitic c=10f ; gate line to the preamplifier tail
+xcibias IBIAS VSS cparasitic c=10f ; gate line to the preamplifier tail
 xcvcm2 VCM VSS cparasitic c=10f ; route to the sampler
 xcwk wks VSS cparasitic c=2f ; timer to gate
 

@@ -217,9 +217,8 @@ def test_nonoverlap_extremes_in_both_orders(tmp_path, gaps):
 
 def test_unrelated_edges_are_not_counted(tmp_path):
     # ST closes 100 ns after RB opened, far outside any interlock, plus one real pair
-    edges = {"rb": (1, [20e-9]), "st": (0, [120e-9]), "rt": (1, [150e-9]), "sb": (0, []),
-             "p": (1, [])}
-    edges["rb"] = (1, [20e-9, 149e-9, 150.5e-9])
+    edges = {"rb": (1, [20e-9, 149e-9, 150.5e-9]), "st": (0, [120e-9]), "rt": (1, [150e-9]),
+             "sb": (0, []), "p": (1, [])}
     delays = decisions.nonoverlaps(switches_wave(tmp_path, edges))
     assert delays == [pytest.approx(0.5e-9, abs=0.02e-9)]
 
