@@ -210,4 +210,4 @@ Review of the first circuit
      - The offset search runs on the core alone, and the whole-circuit patterns repeat no
        pair that a row does not need (decision three pairs, kickback four, power three).
        .ci/run prints its user time.
-     - the CI run named in the README. 100.5 CPU-minutes of user time and 16.8 minutes of wall time on 8 cores, and 117.3 CPU-minutes in a second run of the same benches.
+     - the CI run named in the README. 100.5 CPU-minutes of user time and 16.8 minutes of wall time on 8 cores, 117.3 CPU-minutes in a second run of the same benches, and 113.3 CPU-minutes in a third run with a shorter droop bench.

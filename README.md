@@ -74,10 +74,12 @@ Project rows:
 | SR latch alone: propagation delay | at most 0.3 ns | 0.230 ns | slow_cold | extracted (tl_srlatch) |
 
 The four drawn blocks end at `SIGNOFF PASS` (drc, lvs, pex and their row). CI took 100.5
-CPU-minutes of user time and 16.8 minutes of wall time on 8 cores in that run, and 117.3
+CPU-minutes of user time and 16.8 minutes of wall time on 8 cores in that run, 117.3
 CPU-minutes and 17.0 minutes in the run of f49ed68, which changed only documents and the
-pending list and gave the same figures. The spread is the machine's, and the margin to the
-120 CPU-minutes that CI may take is small. The crossings
+pending list, and 113.3 CPU-minutes and 16.3 minutes in the run of 456ce63, whose droop
+bench no longer runs the two 22 us pairs that no row reads. Both later runs gave the same
+figures. The spread is the machine's, and the margin to the 120 CPU-minutes that CI may take
+is small. The crossings
 of the corners, which are not part of CI, are on the Crossing runs page in doc/, with two
 misses of the wake run that come from the integration and are on the pending list.
 
