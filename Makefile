@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := tl_sampler tl_preamp tl_strongarm tl_srlatch
 
-.PHONY: function bench stimulus layout test signoff crossings check clean
+.PHONY: function bench stimulus layout test signoff crossings logic flow loop plots check clean
 
 function:
 	signoff sim signoff/textor_latch.toml function --corner typical
@@ -44,6 +44,19 @@ crossings: layout
 	cat build/crossings/run.log; \
 	cp build/signoff/textor_latch_crossings/spec/table.md build/crossings/table.md || status=1; \
 	exit $$status
+
+logic:
+	$(PYTHON) rtl/bench/run.py
+
+flow:
+	bash flow/run.sh
+
+loop:
+	$(PYTHON) model/textor_latch.py loop
+
+# signoff sim of the model, noise and wake benches, written to doc/*.png
+plots: layout
+	$(PYTHON) doc/plots.py
 
 check: test signoff
 	@echo "== open items (signoff/pending)"
