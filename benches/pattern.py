@@ -501,10 +501,18 @@ CMP_PERIOD = 20e-9
 CMP_HIGH = 5e-9
 
 
-def free_running(t_first, pairs, v_start):
-    """Phases launched on falls of a free 50 MHz CMP, 460 ns high and 540 ns low."""
+def free_running(t_first, pairs, v_start, t_free):
+    """Phases launched on falls of a 50 MHz CMP, 460 ns high and 540 ns low.
+
+    CMP runs free from the first grid rise after t_free. Before it, each PHI rise gets one
+    pulse 15 ns later, on the same grid, so every pair is decided.
+    """
     phases, t_last = pairs_to_phases(t_first, pairs, high=460e-9, low=540e-9, v_start=v_start)
-    return phases, t_last, [(t_first - CMP_HIGH, t_last + 100e-9, CMP_PERIOD)]
+    grid_start = t_first - CMP_HIGH
+    first = grid_start + math.ceil((t_free - grid_start) / CMP_PERIOD) * CMP_PERIOD
+    singles = [start + 15e-9 for index, (start, level, _t) in enumerate(phases)
+               if level == 1 and index > 0 and start + 15e-9 < first]
+    return phases, t_last, singles, [(first, t_last + 100e-9, CMP_PERIOD)]
 
 
 def kickback_case():
@@ -575,11 +583,14 @@ def wake_case():
 def pdcurrent_case():
     plan = [(0.55, 0.549), (0.549, 0.55)]
     t_first = T_RAMP + 0.5e-6 + CMP_HIGH
-    phases, t_last, free_cmp = free_running(t_first, plan + [(0.55, 0.55)] * 4, 0.55)
+    # CMP runs free from 100 ns before the sleep, which the row measures
+    phases = pairs_to_phases(t_first, plan, high=460e-9, low=540e-9, v_start=0.55)[0]
     t_sleep = phases[3][0] + 100e-9
+    phases, t_last, singles, free_cmp = free_running(t_first, plan + [(0.55, 0.55)] * 4, 0.55,
+                                                     t_free=t_sleep - 100e-9)
     t_end = t_sleep + 3.05e-6
     assert t_end <= t_last, "the pattern must keep PHI running through the measurement"
-    case = build("pdcurrent", phases, [], [(t_sleep, t_end + 1e-6)], free_cmp=free_cmp, v_start=0.55,
+    case = build("pdcurrent", phases, singles, [(t_sleep, t_end + 1e-6)], free_cmp=free_cmp, v_start=0.55,
                  t_end=t_end, notes="power-down with PHI and CMP running", tick=200e-9)
     case["params"] = {"t_measure_from": t_sleep + 1e-6, "t_measure_to": t_sleep + 3e-6}
     return attach_nominal(case, phases)
@@ -588,8 +599,10 @@ def pdcurrent_case():
 def power_case():
     plan = [(0.55, 0.549), (0.549, 0.55), (0.55, 0.549)]
     t_first = T_RAMP + 0.5e-6 + CMP_HIGH
-    phases, t_last, free_cmp = free_running(t_first, plan, 0.55)
-    case = build("power", phases, [], [], free_cmp=free_cmp, v_start=0.55, t_end=t_last,
+    # CMP runs free from 100 ns before the two measured pairs
+    phases = pairs_to_phases(t_first, plan, high=460e-9, low=540e-9, v_start=0.55)[0]
+    phases, t_last, singles, free_cmp = free_running(t_first, plan, 0.55, t_free=phases[2][0] - 100e-9)
+    case = build("power", phases, singles, [], free_cmp=free_cmp, v_start=0.55, t_end=t_last,
                  notes="a free 50 MHz CMP and a 1 MHz PHI", tick=200e-9)
     case["params"] = {"t_measure_from": phases[2][0], "t_measure_to": phases[6][0]}
     return attach_nominal(case, phases)
