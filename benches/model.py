@@ -78,19 +78,26 @@ def need(values, run, *names):
     return [values[name] for name in names]
 
 
-def hold_units(netlist):
-    """cap_cmim lines between ts and bs in the sampler's netlist, the units of C_S."""
-    units = []
+def cell_lines(netlist, cell):
+    """Words of each instance line inside the subcircuit cell."""
     inside = False
     for line in netlist.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1] == "tl_sampler"
+            inside = words[1] == cell
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and "cap_cmim" in words and {words[1].lower(), words[2].lower()} == {"ts", "bs"}:
+        elif inside:
+            yield words
+
+
+def hold_units(netlist):
+    """cap_cmim lines between ts and bs in the sampler's netlist, the units of C_S."""
+    units = []
+    for words in cell_lines(netlist, "tl_sampler"):
+        if "cap_cmim" in words and {words[1].lower(), words[2].lower()} == {"ts", "bs"}:
             units.append(f"xunit{len(units)} ts bs cap_cmim " + " ".join(words[words.index("cap_cmim") + 1:]))
     if not units:
         raise BenchError("no C_S units between ts and bs in the sampler's netlist")
@@ -101,16 +108,8 @@ def input_device(netlist, cell, gate):
     """Total width and the length (um) of the devices of cell whose gate is on net gate."""
     width = 0.0
     lengths = set()
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) > 5 and words[5] == "sg13_lv_nmos" and words[2] == gate:
+    for words in cell_lines(netlist, cell):
+        if len(words) > 5 and words[5] == "sg13_lv_nmos" and words[2] == gate:
             sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             width += si(sizes["w"]) * 1e6
             lengths.add(round(si(sizes["l"]) * 1e6, 4))
