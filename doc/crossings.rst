@@ -61,9 +61,10 @@ Results
 The sampler, preamplifier, StrongARM and SR latch are simulated from their extracted layouts
 (capacitance only), in their own testbenches and inside the whole circuit; tl_bias and
 tl_seq are schematics with estimated wire loads. The figures are from
-``signoff run -j 6 signoff/crossings/textor_latch_crossings.toml`` on commit a46786d, the
-command that ``make crossings`` runs with six cores in place of two. It ended SIGNOFF FAIL
-and took 38.9 CPU-minutes.
+``signoff run -j 6 signoff/crossings/textor_latch_crossings.toml`` on the circuit of commit
+7af9c17, the command that ``make crossings`` runs with six cores in place of two, with gear
+integration at trtol=1 (below). It ended SIGNOFF PASS and took 58.2 CPU-minutes of user
+time and 12 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -105,20 +106,20 @@ and took 38.9 CPU-minutes.
      - 0
      - 0 / 0
    * - wake_time (at most 50 ns)
-     - 200, missed
+     - 23.4
      - 21.4
-     - 28.7
+     - 28.8
      - 29.2
-     - 27.6 / 27.7
+     - 27.7 / 27.7
    * - wake_first_errors (0)
-     - 1, missed
+     - 0
      - 0
      - 0
      - 0
      - 0 / 0
    * - wake_errors (0)
-     - 1, missed
-     - 1, missed
+     - 0
+     - 0
      - 0
      - 0
      - 0 / 0
@@ -138,21 +139,28 @@ and took 38.9 CPU-minutes.
 On the slow supply ramps the power-on reset releases at about 0.22 V at fast_hot (1 ms
 ramp) and clears every flag that the testbench pulls toward its unsafe state.
 
-Misses
-------
+Integration
+-----------
+
+The first crossing run, on commit a46786d with gear integration at the default truncation
+tolerance, ended SIGNOFF FAIL with two misses of the wake testbench, both from the
+integration and not from the circuit.
 
 Armed window dropped after a release at fast_hot_low_supply
-   In the wake testbench, the sleep whose wake-up decision is due 20 ns before a PHI fall
-   ended with no decision: 10 ns after PD fell, and before AWAKE rose, the window latch
-   flipped although none of its inputs moved by more than a few mV. The same deck run with
-   steps of at most 1 ns, or with trtol=1, keeps the window armed through the release, so the
-   flip comes from gear integration with 10 ns steps at the moment the preamplifier and the
-   replica are enabled. The miss stays on the pending list until the whole-circuit runs use
-   an integration that keeps it (a tighter truncation tolerance took 80 % more CPU time in
-   that deck).
+   The sleep whose wake-up decision is due 20 ns before a PHI fall ended with no decision:
+   10 ns after PD fell, and before AWAKE rose, the window latch flipped although none of
+   its inputs moved by more than a few mV. The same deck run with steps of at most 1 ns, or
+   with trtol=1, keeps the window armed through the release, so the flip came from gear
+   integration taking 10 ns steps at the moment the preamplifier and the replica are
+   enabled.
 
 Extra decision after a wake-up at fast_hot
    The pair after the first wake-up, whose sensor sample must be void, was flagged by READY.
-   The same deck run with trtol=1 (6.6 CPU-minutes) gives no error over the whole wake
-   pattern, a wake-up of 21.4 ns and every first decision right, so this miss also comes from
-   the integration and not from the valid-flag timing. Both misses are on the pending list.
+   The same deck run with trtol=1 gave no error over the whole wake pattern, a wake-up of
+   21.4 ns and every first decision right, so this miss also came from the integration
+   and not from the valid-flag timing.
+
+The crossing configuration therefore runs every testbench with trtol=1, which took about
+80 % more CPU time in the wake testbench and is affordable outside CI. The run above has
+no miss. The CI corners keep the default tolerance, under which their wake runs show no
+error.
