@@ -211,3 +211,39 @@ Review of the first circuit
        pair that a row does not need (decision three pairs, kickback four, power three).
        .ci/run prints its user time.
      - the CI run named in the README. 100.5 CPU-minutes of user time and 16.8 minutes of wall time on 8 cores, 117.3 CPU-minutes in a second run of the same benches, and 113.3 CPU-minutes in a third run with a shorter droop bench.
+
+Review of the model, the accumulator and the flow
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The plan gave the accumulator no clock rate. READY is low for as little as about
+       9 ns, from the window's arming at a PHI rise to a decision edge 8 ns later, and an
+       accumulator clock slower than that misses decisions. The testbench with its four
+       clocks moved to 80 MHz missed two decisions (READY low for 10.9 and 11.4 ns).
+     - serious
+     - The accumulator runs at 200 MHz, and its clock period with the synchroniser's
+       setup and hold must stay below READY's shortest low time, as the README states.
+       The testbench counts a READY rise that no clk rise saw low as a failure.
+     - accumulator testbench (row logic_bench_failures) at clocks near 200 MHz.
+   * - R22
+     - The plan's reading in about a millisecond depends on the size of one step. With the
+       25 fractional bits of the system paper's divider ("A CMOS Fractional-N PLL-Based
+       Microwave Chemical Sensor With 1.5% Permittivity Accuracy", Sections II-B and V-A) one step is
+       about 0.01 uV at VC, and a bang-bang loop of one step a decision would need millions
+       of pairs to cross a sensor shift of a few mV.
+     - moderate
+     - The 16-bit word is mapped onto the divider so that one step is about a fifth of the
+       system noise (12 fractional bits give 0.081 mV at VC, 4.9 ppm, with a 25 MHz
+       reference and 600 MHz/V). A shift of 10 MHz (16.7 mV) then takes about 205
+       decisions, 0.2 ms at a 1 MHz PHI, and the dither spans the whole transition.
+     - model tests of the closed loop (one step a decision, dither about the balance word)
+       and the datasheet's readout section.

@@ -371,3 +371,45 @@ Wiring asymmetry gave offset
    turned the charge that S_SB injects into 0.045 to 0.065 mV of held error. Fix: each
    capacitor's units chained diagonally and grounded TopMetal1 between the rows, which
    leave 2.4 fF.
+
+Model bench
+-----------
+
+No PSP models in the command's folder
+   The first run of the model bench stopped with every sg13_lv device unknown: a command
+   bench gets the corner's header and netlist, but ngspice in its folder loads no OSDI
+   models. Fix: the bench copies the kit's .spiceinit into its folder and sets PDK.
+
+Latch delays that followed the step size
+   The StrongARM deck with a 5 ps print step took 24 s, because ngspice caps the largest
+   step at the print step. With 50 ps steps the delay at 1 mV came out 4 % short, with
+   100 ps 5 %. Fix: steps of at most 20 ps, within 1 % of the 5 ps run in 8 s, and the same
+   20 ps in the core run, held there by breakpoints from just before its firing edge only.
+
+Core pair read after a large pair
+   The first core deck decided a 10 mV pair to set DOUT and then a 1 mV pair of the other
+   sign. The second pair held -0.69 mV: C_S, tracking again after the large pair, drew
+   charge from the loop filter, which was still returning it when C_R was sampled. Fix:
+   one pair from a settled start, with DOUT set to the other side by an initial condition
+   on the SR latch, and the model compared at the held difference that the run really had
+   (0.99 to 1.05 mV over the corners).
+
+Accumulator
+-----------
+
+Missed decisions not counted
+   The first accumulator testbench took a READY rise as a decision only when a clk rise
+   had seen READY low before it, so a decision that the clock missed counted as none. Run
+   with 80 MHz clocks, it passed although READY was low for only 10.4 ns. Fix: a READY
+   rise whose low time began out of reset and met no clk rise is a failure, and the same
+   run now reports two missed decisions.
+
+Run time
+--------
+
+Free CMP outside the measured window
+   The active-power and power-down patterns ran a free 50 MHz CMP from the first pair,
+   although their rows read only two pairs and the sleep. Fix: the free CMP starts 100 ns
+   before the measured window, and the earlier pairs get one pulse each on the same grid.
+   The figures are unchanged (0.314 mW, 0.720 uA), and the runs took 174 s and 157 s of
+   CPU time on a lightly loaded machine.
