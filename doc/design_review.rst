@@ -146,8 +146,10 @@ Second review
    * - R15
      - The accumulator had no defined clock or READY handshake.
      - moderate
-     - The accumulator steps once on each READY rise.
-     - the accumulator is not built yet (signoff/pending).
+     - The accumulator steps once on each READY rise, on a 200 MHz clock of its own with
+       READY and DOUT synchronised into it (R21).
+     - accumulator testbench (row logic_bench_failures): every decision one step with a
+       free 50 MHz CMP, with one CMP pulse a pair and across wake-ups. 0 failures.
 
 Review of the first circuit
 ---------------------------
@@ -210,7 +212,11 @@ Review of the first circuit
      - The offset search runs on the core alone, and the whole-circuit patterns repeat no
        pair that a row does not need (decision three pairs, kickback four, power three).
        .ci/run prints its user time.
-     - the CI run named in the README. 100.5 CPU-minutes of user time and 16.8 minutes of wall time on 8 cores, 117.3 CPU-minutes in a second run of the same benches, and 113.3 CPU-minutes in a third run with a shorter droop bench.
+     - the CI runs. 100.5 CPU-minutes of user time and 16.8 minutes of wall time on 8
+       cores, 117.3 CPU-minutes in a second run of the same benches, 113.3 CPU-minutes in a
+       third run with a shorter droop bench, and 104.5 CPU-minutes in the run of 9da343e,
+       which adds the model, logic and flow benches and two faults, with the free CMP of
+       the power patterns cut to their measured windows.
 
 Review of the model, the accumulator and the flow
 -------------------------------------------------
