@@ -166,10 +166,10 @@ Pin timing
 
 CMP may run free from 12.5 to 50 MHz with PHI launched on a CMP fall, or give a single pulse
 a pair. C_S holds its sample through the whole reference phase, while C_R is compared right
-after its own. At the fast corner and 105 C, junction leakage lets the floating bottom plate
-of the held C_S drift, and its top plate leaks once it has followed the drift away from VCM.
-A 1 mV held difference then droops by 0.084 mV at worst in a reference phase of 1.4 us, so
-PHI must stay at about 500 kHz or above at 105 C. The droop bench run once by hand with the
+after its own. At the fast corner and 105 C, the switches on the floating top plate of the
+held C_S leak a few hundred pA. A 1 mV held difference then droops by 0.084 mV at worst in
+a reference phase of 1.4 us, so PHI must stay at about 500 kHz or above at 105 C. Three
+attempts at a longer phase are recorded in Design failures (Droop). The droop bench run once by hand with the
 phase set to 3 us and to 10 us (fast corner, 105 C, vc = 0.575 V, extracted sampler) gave
 0.29 mV and 1.1 mV. The junction leakage behind it is about a hundred times smaller at
 27 C, but no longer phase is stated because no row covers it.

@@ -290,7 +290,32 @@ Held difference droops at the fast corner and 105 C
    and the top-plate switches start to leak the held charge. The held difference
    droops by about 0.03 mV after a 1 us reference phase, 0.3 mV after 3 us and 1.1 mV
    after 10 us (droop bench, vc = 0.575 V, extracted sampler). No fix in this design: the
-   pin timing states the longest reference phase.
+   pin timing states the longest reference phase. The first attempt below shows that the
+   top plate's own switches carry most of the droop, with the bottom plate held or not.
+
+Three attempts at a longer reference phase
+   The plan's lowest PHI frequency of 1 kHz holds each reference phase for 500 us. Held to
+   0.1 mV, that allows 0.4 pA of net leakage on a 2 pF plate, while the switches on one top
+   plate leak a few hundred pA at the fast corner and 105 C. Each attempt ran the droop
+   bench once by hand with the reference phase set to 10 us (fast corner, 105 C,
+   vc = 0.575 V) against the same bench unchanged:
+
+   1. C_S's bottom plate kept on VC through the reference phase, its switch opening at the
+      PHI rise with C_R's, so that no bottom plate floats and the top plate stays within
+      the held difference of VCM: 1.10 mV against 1.13 mV (extracted sampler). The droop
+      comes from the top plate, not from the floating bottom plate.
+   2. A 3 um NMOS junction (drain and source on the plate, gate on VSS) on each top plate
+      against the PMOS junctions of S_ST and J_S: 0.80 mV against 0.87 mV (schematic
+      sampler). The same device with its source on VSS leaked through its channel and gave
+      35 mV.
+   3. Twice the hold capacitance, eight units a capacitor: 0.38 mV against 0.87 mV
+      (schematic sampler), still about 19 mV over 500 us by extrapolation, at twice the
+      area and kickback charge.
+
+   None of them reaches a 500 us phase, and the 1.4 us limit of the pin timing stays. An
+   order that alternates which capacitor is held longer would turn the droop into an error
+   of alternating sign, which the bang-bang loop averages out. That belongs to the later
+   work on the alternating order.
 
 Droop bench operating point and step
    A 100 MOhm path that set the VC operating point let the switch leakage at 105 C move
