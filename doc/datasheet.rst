@@ -530,9 +530,9 @@ weighted by its decisions) gives the system noise sigma. With the model bench's 
 each corner, 40 000 decisions of the closed loop from a fixed seed give a fitted sigma of
 0.211 mV (12.7 ppm) at typical, 0.240 mV (14.4 ppm) at slow, 0.164 mV (9.8 ppm) at
 slow_cold and 0.182 mV (10.9 ppm) at fast, each within 4 % of the noise put in. With the
-noise row's figure at typical (0.342 mV) and 200 decisions at each of 41 words, the fit gives 20.6 ppm, against the
-system paper's measured 15 ppm (Section VI-A), whose comparator alone was 0.2 mV rms
-(Section IV-E).
+noise row's figure at typical (0.342 mV, from the noise bench that doc/plots.py runs) and
+200 decisions at each of 41 words, the fit gives 20.6 ppm, against the system paper's
+measured 15 ppm (Section VI-A), whose comparator alone was 0.2 mV rms (Section IV-E).
 
 .. figure:: readout_curve.png
 
