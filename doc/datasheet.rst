@@ -548,47 +548,8 @@ register, and DOUT two stages, so DOUT is taken one clock after READY's first st
 rise. DOUT has settled by then, because the macro sets it before READY rises and holds it
 while READY is high.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Description
-   * - clk
-     - in
-     - accumulator clock, 200 MHz, asynchronous to PHI, CMP and READY
-   * - rst_n
-     - in
-     - reset, active low, asserted and released at any time
-   * - ready
-     - in
-     - READY of the macro
-   * - dout
-     - in
-     - DOUT of the macro
-   * - word[15:0]
-     - out
-     - divider word, read by the divider on clk
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Value
-   * - Word width
-     - 16 bits (parameter WIDTH)
-   * - Reset value
-     - mid-scale, 0x8000 (parameter START)
-   * - Step
-     - one LSB for each READY rise, on the fourth clk rise after it
-   * - Direction
-     - up when DOUT is 1, down when DOUT is 0
-   * - Saturation
-     - the word holds at 0x0000 and at 0xFFFF
-   * - READY at reset release
-     - the READY stages reset high, so a READY already high is not taken as a decision
-   * - Clock
-     - its period, with the first stage's setup and hold, must stay below READY's shortest low time
+Its ports, clock, reset, word width, saturation and step direction are tabled in the README
+(Accumulator).
 
 READY is low from the window's arming at a PHI rise until the decision, at least 8 ns when
 the decision edge comes 8 ns after the PHI rise. A 5 ns clock samples every low time at
@@ -601,9 +562,8 @@ rules and draws its delays from CMP to DOUT, DOUT to READY, PHI to READY and PD 
 random within the ranges of the whole-circuit function and wake runs at the typical,
 slow_cold and fast corners of the sign-off run of 456ce63, whose circuit is the one
 described here (tests/cases/ready_timing.svh, written by rtl/bench/ready_timing.py from
-their waveform files). Its held
-difference follows the word with an offset and Gaussian noise from a fixed seed. One
-accumulator runs a free 50 MHz CMP with wake-ups and resets at awkward moments, one a single
+their waveform files). Its held difference follows the word with an offset and Gaussian
+noise from a fixed seed. One accumulator runs a free 50 MHz CMP with wake-ups and resets at awkward moments, one a single
 CMP pulse a pair with dropped windows, and two are saturated at the ends. The bench checks
 that every decision steps the word exactly once, on the right clk edge and in the right
 direction, that no decision is missed, that nothing else moves the word, and that the loop

@@ -79,6 +79,30 @@ the OpenROAD flow scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_
 model needs NumPy and SciPy, and the plots Matplotlib, all from PyPI. The last line of
 `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off.
 
+## Accumulator
+
+rtl/tl_accumulator.sv keeps the divider word of the readout and steps it once on each rise
+of READY, on a clock of its own. The datasheet describes its testbench, reset test and
+stock flow.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | accumulator clock, 200 MHz, asynchronous to PHI, CMP and READY |
+| rst_n | in | reset, active low, asserted and released at any time |
+| ready | in | READY of the macro, through three synchroniser stages and an edge register |
+| dout | in | DOUT of the macro, through two synchroniser stages |
+| word[15:0] | out | divider word, read by the divider on clk |
+
+| Item | Value |
+|---|---|
+| Word width | 16 bits (parameter WIDTH) |
+| Reset value | mid-scale, 0x8000 (parameter START) |
+| Step | one LSB for each READY rise, on the fourth clk rise after it |
+| Direction | up when DOUT is 1 (sensor sample higher), down when DOUT is 0 |
+| Saturation | the word holds at 0x0000 and at 0xFFFF |
+| READY at reset release | the READY stages reset high, so a READY already high is not a decision |
+| Clock | its period, with the first stage's setup and hold, below READY's shortest low time (about 9 ns) |
+
 ## Layout of the repository
 
 | Folder | Content |
