@@ -5,8 +5,8 @@ Needs build/layout (make layout). Runs the model, noise and wake benches through
 under build/plots, more core runs in the model bench's folders, and writes doc/*.png.
 """
 
+import importlib.util
 import json
-import os
 import re
 import subprocess
 import sys
@@ -20,10 +20,13 @@ from scipy import special  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
 
 import textor_latch as model  # noqa: E402
-from model import set_params  # noqa: E402
+
+# the model bench runs the extra core decks, so they are run as it runs its own
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 CONFIG = "signoff/textor_latch.toml"
 OUT = ROOT / "build" / "plots"
@@ -47,16 +50,13 @@ def signoff_sim(bench, corner):
 
 def core_delay(folder, held_mv, sign):
     """CLK to DOUT of the core at one held difference, in ns, run in the model bench's folder."""
-    text = set_params((ROOT / "benches" / "model" / "chain.sp").read_text(),
-                      {"dheld": f"{held_mv}m", "sign": sign})
     name = f"plot_{held_mv:g}_{'pos' if sign > 0 else 'neg'}"
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    found = dict(re.findall(r"^(held_mv|delay_ns) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE))
-    if result.returncode != 0 or len(found) != 2:
-        sys.exit(f"plots: core run {name} in {folder} failed")
-    return abs(float(found["held_mv"])), float(found["delay_ns"])
+    try:
+        values = model_bench.simulate(folder, "chain.sp", name, dheld=f"{held_mv}m", sign=sign)
+        held, delay = model_bench.need(values, name, "held_mv", "delay_ns")
+    except model_bench.BenchError as error:
+        sys.exit(f"plots: core run in {folder}: {error}")
+    return abs(held), delay
 
 
 def decision_plot():
