@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := tl_sampler tl_preamp tl_strongarm tl_srlatch
 
-.PHONY: function bench stimulus layout test signoff crossings logic flow loop plots check clean
+.PHONY: function bench stimulus layout test signoff crossings drift mismatch logic flow loop plots check clean
 
 function:
 	signoff sim signoff/textor_latch.toml function --corner typical
@@ -44,6 +44,18 @@ crossings: layout
 	cat build/crossings/run.log; \
 	cp build/signoff/textor_latch_crossings/spec/table.md build/crossings/table.md || status=1; \
 	exit $$status
+
+# offset search in both orders on the 30 samples, kept out of CI
+# the figures stand in build/drift.txt and build/mismatch.txt, and the runs' rows in the logs
+JOBS ?= 4
+
+drift: layout
+	@signoff sim signoff/textor_latch.toml offset --corner typical --at temp=-40,27,105 -j $(JOBS) --out build/drift >build/drift.log 2>&1; \
+	$(PYTHON) benches/offset_sweep.py build/drift >build/drift.txt; status=$$?; cat build/drift.txt; exit $$status
+
+mismatch: layout
+	@signoff sim signoff/textor_latch.toml offset --corner slow,fast -j $(JOBS) --out build/mismatch >build/mismatch.log 2>&1; \
+	$(PYTHON) benches/offset_sweep.py build/mismatch >build/mismatch.txt; status=$$?; cat build/mismatch.txt; exit $$status
 
 logic:
 	$(PYTHON) rtl/bench/run.py

@@ -11,6 +11,7 @@ cpad_ibias ibias 0 1p
 rphi phi_drive phi 1k
 rcmp cmp_drive cmp 1k
 rpd pd_drive pd 1k
+rorder order_drive order 1k
 
 * loop-filter model at vc, and a twin with no macro on it
 cshunt vc 0 10p
@@ -20,7 +21,7 @@ cshunt_twin vc_twin 0 10p
 rseries_twin vc_twin lf_mid_twin 10k
 cseries_twin lf_mid_twin 0 100p
 
-xdut vdd 0 vc phi cmp pd ibias dout ready textor_latch
+xdut vdd 0 vc phi cmp pd ibias dout ready order textor_latch
 
 * outputs into a standard-cell input and 10 fF
 xload_dout dout_load dout vdd 0 sg13g2_inv_1

@@ -17,6 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)")
 SWITCHES = ("st", "sb", "rt", "rb", "x", "j", "p")
+ORDER_COLUMNS = ("v(order)", "v(xdut.j)", "v(xdut.k)", "v(xdut.swap)")
+DOUT_SETTLED = 0.9       # dout has settled once it is this share of the way to its new level
 SUPPLY_UP = 0.9          # crossings are counted once vdd is above this share of its end value
 DOUT_SETTLE = 20e-12     # dout is read this long after a ready rise
 LINKED = 20e-9           # a switch edge this soon after its interlock edge was released by it
@@ -82,20 +84,25 @@ class Waveform:
         v0, v1 = self.data[name][i - 1], self.data[name][i]
         return v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
 
-    def crossings(self, name, rising):
-        """Times where the signal crosses half of vdd in the given direction, with vdd up."""
+    def peak(self, name, t0, t1):
+        """Highest sample of a signal from t0 to t1, its values at both ends included."""
+        values = [v for t, v in zip(self.time, self.data[name]) if t0 <= t <= t1]
+        return max(values + [self.value(name, t0), self.value(name, t1)])
+
+    def crossings(self, name, rising, share=0.5):
+        """Times where the signal crosses a share of vdd in the given direction, with vdd up."""
         values = self.data[name]
         supply = self.data["v(vdd)"]
         found = []
         for i in range(1, len(values)):
             if supply[i] < SUPPLY_UP * self.vdd_end:
                 continue
-            level = supply[i] / 2
+            level = supply[i] * share
             before, after = values[i - 1] - level, values[i] - level
             if rising and before < 0 <= after or not rising and before >= 0 > after:
                 t0, t1 = self.time[i - 1], self.time[i]
-                share = before / (before - after) if after != before else 0.0
-                found.append(t0 + share * (t1 - t0))
+                part = before / (before - after) if after != before else 0.0
+                found.append(t0 + part * (t1 - t0))
         return found
 
     def level(self, name, t):
@@ -123,6 +130,11 @@ def judge(wave, pattern):
     report = []
     wrong = missing = extra = 0
     decision_times = []
+    timed_orders = set()
+    ready_margins = []
+    order_errors = 0
+    settled_rises = wave.crossings("v(dout)", True, DOUT_SETTLED) if pattern.get("orders") else []
+    settled_falls = wave.crossings("v(dout)", False, 1 - DOUT_SETTLED) if pattern.get("orders") else []
 
     for number, pair in enumerate(pairs):
         t_fall, t_rise = pair["t_fall"], pair["t_rise"]
@@ -149,30 +161,60 @@ def judge(wave, pattern):
         got = wave.level("v(dout)", rises[0] + DOUT_SETTLE)
         if got != expected:
             wrong += 1
+        joined = ""
+        if pattern.get("orders"):
+            joined, swapped = joined_order(wave, t_rise, rises[0])
+            if joined != pair["order"] or swapped != pair["order"]:
+                order_errors += 1
+            joined = f", order {pair['order']}, joined {joined}, crossing {swapped}" + \
+                ("" if joined == swapped == pair["order"] else ", WRONG ORDER")
         edge = next((t for t in cmp_rises if t_rise <= t < rises[0]), None)
         delay = None
-        if pair.get("by") == "cmp" and edge is not None:
+        if pair.get("by") == "cmp" and pair.get("timed", True) and edge is not None:
             change = next((t for t in dout_edges if edge <= t <= rises[0]), None)
             if change is not None:
                 delay = change - edge
                 decision_times.append(delay)
+                if pattern.get("orders"):
+                    timed_orders.add(pair["order"])
+                    settled = settled_rises if got else settled_falls
+                    settle = next((t for t in settled if change <= t), None)
+                    if settle is None:
+                        raise WaveformError(f"dout never settles after {change * 1e9:.1f} ns")
+                    ready_margins.append(rises[0] - settle)
         report.append(line + f", dout {got}, expected {expected}" + ("" if got == expected else ", WRONG")
-                      + (f", decided {delay * 1e9:.3f} ns after cmp" if delay is not None else ""))
+                      + joined + (f", decided {delay * 1e9:.3f} ns after cmp" if delay is not None else ""))
 
     stray = [t for t in ready_rises if t not in used]
     extra += len(stray)
     for t in stray:
         report.append(f"ready rose at {t * 1e9:.1f} ns outside any pair end")
     decisions = sum(1 for t in ready_rises if t in used)
+    if pattern.get("orders") and timed_orders != {0, 1}:
+        raise WaveformError(f"decisions were timed in order(s) {sorted(timed_orders)} only")
     return {
         "report": report,
-        "errors": wrong + missing + extra,
+        "errors": wrong + missing + extra + order_errors,
+        "order_errors": order_errors,
+        "ready_margins": ready_margins,
         "wrong": wrong,
         "missing": missing,
         "extra": extra,
         "decisions": decisions,
         "decision_times": decision_times,
     }
+
+
+def joined_order(wave, t_rise, t_ready):
+    """The order that a window used: 0 when J closed, 1 when K closed, and the crossing's level.
+
+    A window that closed both, or neither, gives -1.
+    """
+    half = wave.value("v(vdd)", t_ready) / 2
+    j_closed = wave.peak("v(xdut.j)", t_rise, t_ready) > half
+    k_closed = wave.peak("v(xdut.k)", t_rise, t_ready) > half
+    joined = 0 if j_closed and not k_closed else 1 if k_closed and not j_closed else -1
+    return joined, wave.level("v(xdut.swap)", t_ready)
 
 
 def wake_figures(wave, pattern):
@@ -233,6 +275,8 @@ def main(argv):
     try:
         pattern = load_pattern(bench)
         columns = COLUMNS + tuple(f"v(xdut.{name})" for name in SWITCHES) if pattern.get("switches") else COLUMNS
+        if pattern.get("orders"):
+            columns += ORDER_COLUMNS
         wave = Waveform(path, columns)
         result = judge(wave, pattern)
         wake = wake_figures(wave, pattern) if pattern.get("wake") else None
@@ -253,6 +297,9 @@ def main(argv):
             print("decisions: no decision edge was timed", file=sys.stderr)
             return 2
         print(f"t_decision_ns = {max(result['decision_times']) * 1e9:.4f}")
+    if pattern.get("orders"):
+        print(f"order_errors = {result['order_errors']}")
+        print(f"t_ready_after_dout_ns = {min(result['ready_margins']) * 1e9:.4f}")
     if delays:
         print(f"t_nonoverlap_min_ns = {min(delays) * 1e9:.4f}")
         print(f"t_nonoverlap_max_ns = {max(delays) * 1e9:.4f}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, the model's parameters, and the core at 1 mV.
+"""Model bench: block runs at the corner, the model's parameters, the core at 1 mV, and the
+readout error in each comparison order.
 
 Runs from the project root as a sign-off command bench, in $SIGNOFF_DIR, with the corner's
 header and netlist. Prints figures as `name = number`.
@@ -126,6 +127,12 @@ def si(text):
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
+def order_lines(noise_sigma, offset_sigma):
+    """`name = number` lines of the readout error in each ORDER sequence (model.order_figures)."""
+    figures = model.order_figures(noise_sigma, offset_sigma)
+    return [f"order_{name} = {value:.4g}" for name, value in figures.items()]
+
+
 def prepare():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
@@ -221,6 +228,10 @@ def main():
     print(f"preamp_noise_mv = {noise.preamp * 1e3:.4g}")
     print(f"system_sigma_mv = {fit.sigma:.4g}")
     print(f"system_sigma_ppm = {system_sigma_ppm:.4g}")
+
+    # the comparison order, from a 3 sigma offset with the corner's noise
+    for line in order_lines(noise.total, offset.total):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
-textor-latch offset: binary search of the held difference on the core, one pair a step
+textor-latch offset: binary search of the held difference on the core in both orders, one pair a step
 .include ../cells/tl_bias.spice
 .include ../cells/tl_sampler.spice
 .include ../cells/tl_preamp.spice
 .include ../cells/tl_strongarm.spice
 .include ../cells/tl_srlatch.spice
 
-.param vc=0.575 dheld=0 edge=100p
+.param vc=0.575 dheld=0 edge=100p order=0
 .param t_sensor=5n t_step=8n t_reference=128n
 .param t_fire={t_reference+10n} t_read={t_reference+13n} t_stop={t_read+0.5n}
 .param c_step=12p tau_filter=1u
@@ -45,7 +45,10 @@ vrt rt_drive 0 pwl(0 {vdd} {t_reference} {vdd} {t_reference+edge} 0)
 vrb rb_drive 0 pwl(0 {vdd} {t_reference+0.5n} {vdd} {t_reference+0.5n+edge} 0)
 vx x_drive 0 pwl(0 0 {t_reference+1n} 0 {t_reference+1n+edge} {vdd})
 vp p_drive 0 pwl(0 {vdd} {t_reference+1.5n} {vdd} {t_reference+1.5n+edge} 0)
-vj j_drive 0 pwl(0 0 {t_reference+2n} 0 {t_reference+2n+edge} {vdd})
+* order 0 joins through J and passes the latch outputs straight, order 1 through K and crossed
+vj j_drive 0 pwl(0 0 {t_reference+2n} 0 {t_reference+2n+edge} {vdd*(1-order)})
+vk k_drive 0 pwl(0 0 {t_reference+2n} 0 {t_reference+2n+edge} {vdd*order})
+vswap swap_drive 0 {vdd*order}
 
 * complements
 estb stb_drive vdd st_drive 0 -1
@@ -55,6 +58,8 @@ erbb rbb_drive vdd rb_drive 0 -1
 exb xb_drive vdd x_drive 0 -1
 epb pb_drive vdd p_drive 0 -1
 ejb jb_drive vdd j_drive 0 -1
+ekb kb_drive vdd k_drive 0 -1
+eswapb swapb_drive vdd swap_drive 0 -1
 
 * drivers through 1 kOhm
 rst st_drive st 1k
@@ -71,6 +76,10 @@ rp p_drive p 1k
 rpb pb_drive pb 1k
 rj j_drive j 1k
 rjb jb_drive jb 1k
+rk k_drive k 1k
+rkb kb_drive kb 1k
+rswap swap_drive swap 1k
+rswapb swapb_drive swapb 1k
 
 * latch clock
 vclk clk_drive 0 pwl(0 0 {t_fire} 0 {t_fire+edge} {vdd})
@@ -79,18 +88,18 @@ xclk clkl clk_in vdd 0 sg13g2_buf_4
 
 * core
 xbias vdd 0 ibias pd vcm awake tl_bias
-xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
+xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb tl_sampler
 xpreamp vdd 0 inp inn pre_p pre_n ibias vdd tl_preamp
 xlatch vdd 0 pre_p pre_n clkl latch_p latch_n tl_strongarm
-xsr vdd 0 latch_n latch_p dout doutb tl_srlatch
+xsr vdd 0 latch_n latch_p swap swapb set_b reset_b dout doutb tl_srlatch
 
 * sequencer decision detect
-* the macro loads each latch output with one of these inverters, and the latch's offset
+* the macro loads each crossing output with one of these inverters, and the latch's offset
 * depends on that load, so the bench keeps them
-xdetect_pn detect_p latch_p 0 0 sg13_lv_nmos w=1u l=0.13u
-xdetect_pp detect_p latch_p vdd vdd sg13_lv_pmos w=0.15u l=2u
-xdetect_nn detect_n latch_n 0 0 sg13_lv_nmos w=1u l=0.13u
-xdetect_np detect_n latch_n vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdetect_sn detect_s set_b 0 0 sg13_lv_nmos w=1u l=0.13u
+xdetect_sp detect_s set_b vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdetect_rn detect_r reset_b 0 0 sg13_lv_nmos w=1u l=0.13u
+xdetect_rp detect_r reset_b vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * top-level wire loads
 xcw_vc vc 0 cparasitic c=8f
@@ -116,6 +125,12 @@ xcw_x x 0 cparasitic c=6f
 xcw_xb xb 0 cparasitic c=6f
 xcw_j j 0 cparasitic c=6f
 xcw_jb jb 0 cparasitic c=6f
+xcw_k k 0 cparasitic c=6f
+xcw_kb kb 0 cparasitic c=6f
+xcw_swap swap 0 cparasitic c=4f
+xcw_swapb swapb 0 cparasitic c=4f
+xcw_setb set_b 0 cparasitic c=3f
+xcw_resetb reset_b 0 cparasitic c=3f
 xcw_p p 0 cparasitic c=6f
 xcw_pb pb 0 cparasitic c=6f
 xcw_dout dout 0 cparasitic c=5f
@@ -134,66 +149,83 @@ cload_dout dout 0 10f
 .csparam t_sample_reference={t_reference}
 .csparam t_dout={t_read}
 
-* dout is 1 when the held difference is above the offset. eight halvings of +-16 mV leave
-* a bracket of 125 uV, and the offset is the mean of the held differences that vc really
-* had at its two ends, which puts it within 62.5 uV and takes the scale of the current step
-* out. the deck loads with dheld at the first midpoint, so the first step needs no reload.
+* dout is 1 when the held difference is above the offset, in either order. eight halvings
+* of +-16 mV leave a bracket of 125 uV, and each trip point is the mean of the held
+* differences that vc really had at its two ends, which puts it within 62.5 uV and takes
+* the scale of the current step out. the deck loads with dheld at the first midpoint and
+* order 0, so the first step needs no reload. the sample's mismatch stays across both
+* searches, so their mean is the offset that the alternating order leaves.
 .control
 set num_threads=1
-let low = -16e-3
-let high = 16e-3
-let held_low = 1
-let held_high = 1
 let failed = 0
-let step = 0
-while step < 8
-  let middle = (low + high) / 2
-  destroy all
-  if step > 0
-    alterparam dheld = $&middle
-    reset
-  end
-  run
+let trip = vector(2)
+let order = 0
+while order < 2
+  let low = -16e-3
+  let high = 16e-3
+  let held_low = 1
+  let held_high = 1
+  let step = 0
+  while step < 8
+    let middle = (low + high) / 2
+    destroy all
+    if step > 0 or order > 0
+      alterparam dheld = $&middle
+      alterparam order = $&order
+      reset
+    end
+    run
 
-  let vc_sensor = -1
-  let vc_reference = -1
-  let dout_level = -1
-  meas tran vc_sensor find v(vc) at=$&t_sample_sensor
-  meas tran vc_reference find v(vc) at=$&t_sample_reference
-  meas tran dout_level find v(dout) at=$&t_dout
-  if vc_sensor < 0 or vc_reference < 0 or dout_level < 0
+    let vc_sensor = -1
+    let vc_reference = -1
+    let dout_level = -1
+    meas tran vc_sensor find v(vc) at=$&t_sample_sensor
+    meas tran vc_reference find v(vc) at=$&t_sample_reference
+    meas tran dout_level find v(dout) at=$&t_dout
+    if vc_sensor < 0 or vc_reference < 0 or dout_level < 0
+      let failed = 1
+      break
+    end
+    if dout_level > 0.2 * supply and dout_level < 0.8 * supply
+      echo "error: dout is not a logic level at step $&step, order $&order"
+      let failed = 1
+      break
+    end
+
+    let held = vc_sensor - vc_reference
+    let held_uv = 1e6 * held
+    if dout_level > 0.5 * supply
+      let high = middle
+      let held_high = held
+      echo "order $&order step $&step: held $&held_uv uV, dout 1"
+    else
+      let low = middle
+      let held_low = held
+      echo "order $&order step $&step: held $&held_uv uV, dout 0"
+    end
+    let step = step + 1
+  end
+  if failed > 0
+    break
+  end
+  if held_low > 0.5 or held_high > 0.5
+    echo "error: the trip point in order $&order lies outside the search range of +-16 mV"
     let failed = 1
     break
   end
-  if dout_level > 0.2 * supply and dout_level < 0.8 * supply
-    echo "error: dout is not a logic level at step $&step"
-    let failed = 1
-    break
-  end
-
-  let held = vc_sensor - vc_reference
-  let held_uv = 1e6 * held
-  if dout_level > 0.5 * supply
-    let high = middle
-    let held_high = held
-    echo "step $&step: held $&held_uv uV, dout 1"
-  else
-    let low = middle
-    let held_low = held
-    echo "step $&step: held $&held_uv uV, dout 0"
-  end
-  let step = step + 1
+  let trip[order] = (held_low + held_high) / 2
+  let order = order + 1
 end
 
 if failed > 0
-  echo "error: a step of the search did not simulate or measure"
+  echo "error: a search did not simulate, measure or close"
 else
-  if held_low > 0.5 or held_high > 0.5
-    echo "error: the offset lies outside the search range of +-16 mV"
-  else
-    let vos_mv = 1e3 * (held_low + held_high) / 2
-    echo "vos_mv = $&vos_mv"
-  end
+  let vos_mv = 1e3 * trip[0]
+  let vos_high_mv = 1e3 * trip[1]
+  let vos_mean_mv = 1e3 * (trip[0] + trip[1]) / 2
+  echo "vos_mv = $&vos_mv"
+  echo "vos_high_mv = $&vos_high_mv"
+  echo "vos_mean_mv = $&vos_mean_mv"
 end
 .endc
 .end

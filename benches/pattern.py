@@ -392,6 +392,7 @@ def write_case(case, folder=CASES):
     source("vphi_drive", "phi_drive", pin_rows(phi_levels, t_end))
     source("vcmp_drive", "cmp_drive", pin_rows(cmp_levels, t_end))
     source("vpd_drive", "pd_drive", pin_rows(pd_levels, t_end))
+    source("vorder_drive", "order_drive", pin_rows(case.get("order", []), t_end))
 
     current_rows = pwl_linear(case["current"], case["terms"])
     lines.append("* charge pump into the loop filter and its twin")
@@ -412,7 +413,7 @@ def write_case(case, folder=CASES):
         "pairs": [
             {"t_fall": p["t_fall"], "t_rise": p["t_rise"], "t_next": p["t_next"], "t_due": p.get("t_due"),
              "decides": p["decided_by"] is not None, "by": p["decided_by"],
-             "nominal_mv": 1e3 * p.get("nominal", 0.0)}
+             "nominal_mv": 1e3 * p.get("nominal", 0.0), **{key: p[key] for key in ("order", "timed") if key in p}}
             for p in case["pairs"]
         ],
         "pd": case["pd"],
@@ -642,9 +643,69 @@ def longsleep_case():
     return attach_nominal(case, phases)
 
 
+def order_at(levels, t):
+    level = 0
+    for start, value in levels:
+        if start <= t:
+            level = value
+    return level
+
+
+def alternating_case():
+    """ORDER toggling each pair: 1 mV pairs of both signs in both orders at VC 0.35 and 0.8 V,
+    in lock on the twin loop filter, then a sleep with a window armed, in which ORDER changes
+    before the PHI rise that the sleep hides.
+
+    ORDER changes 200 ns into each reference phase, so a latch that took it at the PHI fall
+    would join every pair in the order of the pair before. The first pair at each level is a
+    warm-up and is not timed. At 0.8 V it is +10 mV, because its held difference follows the
+    move of VC by a few mV. VC is measured against the twin at 0.35 V, where the deck starts
+    in lock, from the end of the warm-up pair as in the kickback pattern.
+    """
+    held = 1e-3
+    warm_up = 10e-3
+    signs = [-1, +1, +1, -1, +1]          # with the order toggling, each sign is timed in each order
+    plan = [(0.35 + held / 2, 0.35 - held / 2)] + [(0.35 + s * held / 2, 0.35 - s * held / 2) for s in signs]
+    plan += [(0.8 + warm_up / 2, 0.8 - warm_up / 2)] + [(0.8 + s * held / 2, 0.8 - s * held / 2) for s in signs]
+    plan += [(0.8 - held / 2, 0.8 + held / 2), (0.8, 0.8), (0.8, 0.8), (0.8 + held / 2, 0.8 - held / 2)]
+    plan += [(0.675, 0.475), (0.475, 0.675), (0.475, 0.675)]
+    t_first = T_RAMP + 0.5e-6
+    phases, t_last = pairs_to_phases(t_first, plan, high=450e-9, low=450e-9, v_start=0.35)
+    rises = [start for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
+    falls = [start for start, level, _t in phases if level == 0]
+    order = [(fall + 200e-9, (number + 1) % 2) for number, fall in enumerate(falls)]
+
+    # PD 5 ns after the end of the -1 mV pair, across the next PHI fall and rise, released
+    # off the CMP grid
+    armed_end = rises[12]
+    release = armed_end + 1e-6 + 7e-9
+
+    # then +200 and -200 mV pairs with CMP free at 50 MHz, PHI on its falls, and a sleep
+    # inside the last reference phase at instants off the CMP grid
+    free_from = rises[15] - CMP_HIGH
+    sleep = (falls[17] + 101.3e-9, falls[17] + 317.9e-9)
+    cmp_times = [rise + 20e-9 for rise in rises if rise < free_from]
+    case = build("alternating", phases, cmp_times, [(armed_end + 5e-9, release), sleep],
+                 free_cmp=[(free_from, t_last + 50e-9, CMP_PERIOD)], v_start=0.35,
+                 t_end=t_last + 50e-9, tick=200e-9,
+                 notes="ORDER toggling each pair, 1 mV pairs at 0.35 and 0.8 V, an armed sleep, "
+                       "200 mV pairs with a free CMP and a sleep off its grid")
+    case["order"] = order
+    case = attach_nominal(case, phases)
+    for number, pair in enumerate(case["pairs"]):
+        pair["order"] = order_at(order, pair["t_rise"])
+        pair["timed"] = number not in (0, 6)
+    case["params"] = {"t_measure_from": rises[0] - 10e-9, "t_measure_to": rises[5]}
+    for pair in case["pairs"]:
+        if abs(pair.get("nominal", 0.0)) > 10e-3:
+            pair["timed"] = False
+    case["extra"] = {"timing": True, "orders": True,
+                     "wake": [{"t_release": release, "held_mv": -held * 1e3, "limit": 200e-9}]}
+    return case
+
 def all_cases():
     return [function_case(), decision_case(), kickback_case(), wake_case(), pdcurrent_case(), power_case(),
-            longphase_case(), longsleep_case()]
+            longphase_case(), longsleep_case(), alternating_case()]
 
 
 def main(argv):

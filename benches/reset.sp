@@ -13,11 +13,12 @@ vlow low 0 0
 rphi low phi 1k
 rcmp low cmp 1k
 rpd low pd 1k
-routp vdd outp 1k
-routn vdd outn 1k
+rorder low order 1k
+rset_b vdd set_b 1k
+rreset_b vdd reset_b 1k
 
 xbias vdd 0 ibias pd vcm awake tl_bias
-xseq vdd 0 phi cmp pd awake outp outn st stb sb sbb rt rtb rb rbb x xb j jb p pb en clkl ready tl_seq
+xseq vdd 0 phi cmp pd order awake set_b reset_b st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb swap swapb en clkl ready tl_seq
 
 * sampler and latch loads
 cst st 0 50f
@@ -32,6 +33,10 @@ cx x 0 50f
 cxb xb 0 50f
 cj j 0 10f
 cjb jb 0 10f
+ck k 0 10f
+ckb kb 0 10f
+cswap swap 0 20f
+cswapb swapb 0 20f
 cp p 0 10f
 cpb pb 0 10f
 cen en 0 30f
@@ -47,6 +52,7 @@ rup_valid_r xseq.xvr.slave 0 100meg
 rup_armed xseq.armed_store 0 100meg
 rup_arm xseq.arm_store 0 100meg
 rup_ready xseq.dec_n 0 100meg
+rup_order xseq.xord.slave 0 100meg
 
 * The release of the reset is a fast event inside a slow ramp. With the default truncation
 * tolerance, gear integration stepped across it and flipped a flag latch that a 0.2 ns
@@ -73,7 +79,8 @@ while n < 3
   let last = length(v(vdd)) - 1
   let high = (v(ready)[last] gt half) + (v(xseq.valid_s)[last] gt half) + (v(xseq.valid_r)[last] gt half)
   let high = high + (v(xseq.armed)[last] gt half) + (v(xseq.arm)[last] gt half) + (v(x)[last] gt half)
-  let high = high + (v(j)[last] gt half) + (v(xseq.por)[last] gt half)
+  let high = high + (v(j)[last] gt half) + (v(k)[last] gt half) + (v(xseq.por)[last] gt half)
+  let high = high + (v(swap)[last] gt half)
   let por_above_half = v(xseq.por) - 0.5 * v(vdd)
   meas tran t_release when por_above_half=0 fall=last
   let release_ns = (t_release - t_ramp) * 1e9

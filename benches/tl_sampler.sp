@@ -1,7 +1,7 @@
 textor-latch sampler: held difference of two 1 mV pairs against the top-plate difference
 
 .param vc=0.575 delta=1m edge=100p
-.param ts1=100n tr1=400n tw1=420n ts2=700n tr2=1000n tend=1015n
+.param ts1=100n tr1=400n tw1=430n ts2=700n tr2=1000n tend=1030n
 .param cvc=12p tau=1u
 
 * supplies
@@ -34,13 +34,20 @@ istep_up 0 vc pwl(0 0 {ts2+10n} 0 {ts2+10.1n} {cvc*delta/1n} {ts2+11n} {cvc*delt
 * switch controls
 * C_S and C_R both track from the start, so every node has a dc path. After the first
 * window C_S tracks again, and C_R closes once C_S is sampled.
+* In each window J joins the top plates first. Then the inputs are parked again and K
+* joins them crossed, so the same held charge is read through both join pairs.
 vst st_drive 0 pwl(0 {vdd} {ts1} {vdd} {ts1+edge} 0 {tw1+0.5n} 0 {tw1+0.5n+edge} {vdd} {ts2} {vdd} {ts2+edge} 0)
 vsb sb_drive 0 pwl(0 {vdd} {ts1+0.5n} {vdd} {ts1+0.5n+edge} 0 {tw1+0.5n} 0 {tw1+0.5n+edge} {vdd} {ts2+0.5n} {vdd} {ts2+0.5n+edge} 0)
 vrt rt_drive 0 pwl(0 {vdd} {tr1} {vdd} {tr1+edge} 0 {ts2+1n} 0 {ts2+1n+edge} {vdd} {tr2} {vdd} {tr2+edge} 0)
 vrb rb_drive 0 pwl(0 {vdd} {tr1+0.5n} {vdd} {tr1+0.5n+edge} 0 {ts2+1n} 0 {ts2+1n+edge} {vdd} {tr2+0.5n} {vdd} {tr2+0.5n+edge} 0)
 vx x_drive 0 pwl(0 0 {tr1+1n} 0 {tr1+1n+edge} {vdd} {tw1} {vdd} {tw1+edge} 0 {tr2+1n} 0 {tr2+1n+edge} {vdd})
-vp p_drive 0 pwl(0 {vdd} {tr1+1.5n} {vdd} {tr1+1.5n+edge} 0 {tw1+0.5n} 0 {tw1+0.5n+edge} {vdd} {tr2+1.5n} {vdd} {tr2+1.5n+edge} 0)
-vj j_drive 0 pwl(0 0 {tr1+2n} 0 {tr1+2n+edge} {vdd} {tw1} {vdd} {tw1+edge} 0 {tr2+2n} 0 {tr2+2n+edge} {vdd})
+vp p_drive 0 pwl(0 {vdd} {tr1+1.5n} {vdd} {tr1+1.5n+edge} 0 {tr1+13.5n} 0 {tr1+13.5n+edge} {vdd}
++ {tr1+15n} {vdd} {tr1+15n+edge} 0 {tw1+0.5n} 0 {tw1+0.5n+edge} {vdd} {tr2+1.5n} {vdd} {tr2+1.5n+edge} 0
++ {tr2+13.5n} 0 {tr2+13.5n+edge} {vdd} {tr2+15n} {vdd} {tr2+15n+edge} 0)
+vj j_drive 0 pwl(0 0 {tr1+2n} 0 {tr1+2n+edge} {vdd} {tr1+13n} {vdd} {tr1+13n+edge} 0
++ {tr2+2n} 0 {tr2+2n+edge} {vdd} {tr2+13n} {vdd} {tr2+13n+edge} 0)
+vk k_drive 0 pwl(0 0 {tr1+15.5n} 0 {tr1+15.5n+edge} {vdd} {tw1} {vdd} {tw1+edge} 0
++ {tr2+15.5n} 0 {tr2+15.5n+edge} {vdd})
 
 * complements
 estb stb_drive vdd st_drive 0 -1
@@ -50,6 +57,7 @@ erbb rbb_drive vdd rb_drive 0 -1
 exb xb_drive vdd x_drive 0 -1
 epb pb_drive vdd p_drive 0 -1
 ejb jb_drive vdd j_drive 0 -1
+ekb kb_drive vdd k_drive 0 -1
 
 * drivers through 1 kOhm
 rst st_drive st 1k
@@ -66,8 +74,10 @@ rp p_drive p 1k
 rpb pb_drive pb 1k
 rj j_drive j 1k
 rjb jb_drive jb 1k
+rk k_drive k 1k
+rkb kb_drive kb 1k
 
-xdut vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
+xdut vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb tl_sampler
 
 * preamplifier input pair as the load
 vpre_drain pre_drain 0 {vdd-0.4}
@@ -89,6 +99,12 @@ ipre_tail pre_tail 0 160u
 .meas tran held_neg param='vcs_neg-vcr_neg'
 .meas tran k param='(top_pos-top_neg)/(held_pos-held_neg)'
 .meas tran held_error_mv param='1e3*abs((top_pos+top_neg)/2/k-(held_pos+held_neg)/2)'
+
+* the same through K, where TS drives INP
+.meas tran crossed_pos find par('v(inn)-v(inp)') at={tr1+25.5n}
+.meas tran crossed_neg find par('v(inn)-v(inp)') at={tr2+25.5n}
+.meas tran k_crossed param='(crossed_pos-crossed_neg)/(held_pos-held_neg)'
+.meas tran held_error_crossed_mv param='1e3*abs((crossed_pos+crossed_neg)/2/k_crossed-(held_pos+held_neg)/2)'
 
 .control
 set num_threads=1

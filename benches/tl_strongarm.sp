@@ -23,15 +23,26 @@ xclk clk clk_in vdd 0 sg13g2_buf_4
 
 xdut vdd 0 inp inn clk outp outn tl_strongarm
 
-* each output into an sr latch input inverter and a decision-detect inverter
-xlpp setp outp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlpn setp outp 0 0 sg13_lv_nmos w=2u l=0.13u
-xdpp donep outp vdd vdd sg13_lv_pmos w=0.15u l=2u
-xdpn donep outp 0 0 sg13_lv_nmos w=1u l=0.13u
-xlnp setn outn vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlnn setn outn 0 0 sg13_lv_nmos w=2u l=0.13u
-xdnp donen outn vdd vdd sg13_lv_pmos w=0.15u l=2u
-xdnn donen outn 0 0 sg13_lv_nmos w=1u l=0.13u
+* each output through the output crossing (order 0) into an sr latch input inverter and a
+* decision-detect inverter, with the crossing's wiring from its extraction
+xxsn outn_x vdd outn 0 sg13_lv_nmos w=2.5u l=0.13u
+xxsp outn_x 0 outn vdd sg13_lv_pmos w=1.5u l=0.13u
+xxrn outp_x vdd outp 0 sg13_lv_nmos w=2.5u l=0.13u
+xxrp outp_x 0 outp vdd sg13_lv_pmos w=1.5u l=0.13u
+xxcn outn_x 0 outp 0 sg13_lv_nmos w=2.5u l=0.13u
+xxcp outn_x vdd outp vdd sg13_lv_pmos w=1.5u l=0.13u
+xxdn outp_x 0 outn 0 sg13_lv_nmos w=2.5u l=0.13u
+xxdp outp_x vdd outn vdd sg13_lv_pmos w=1.5u l=0.13u
+xcwp outp 0 cparasitic c=9f
+xcwn outn 0 cparasitic c=9f
+xlpp setp outp_x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlpn setp outp_x 0 0 sg13_lv_nmos w=2u l=0.13u
+xdpp donep outp_x vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdpn donep outp_x 0 0 sg13_lv_nmos w=1u l=0.13u
+xlnp setn outn_x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlnn setn outn_x 0 0 sg13_lv_nmos w=2u l=0.13u
+xdnp donen outn_x vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdnn donen outn_x 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .save v(vdd) v(clk) v(outp) v(outn)
 .tran 5p 40n

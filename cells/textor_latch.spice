@@ -1,11 +1,11 @@
-.subckt textor_latch VDD VSS VC PHI CMP PD IBIAS DOUT READY
+.subckt textor_latch VDD VSS VC PHI CMP PD IBIAS DOUT READY ORDER
 
 xbias VDD VSS IBIAS PD VCM AWAKE tl_bias
-xsampler VDD VSS VC VCM INP INN ST STB SB SBB RT RTB RB RBB X XB J JB P PB tl_sampler
+xsampler VDD VSS VC VCM INP INN ST STB SB SBB RT RTB RB RBB X XB J JB K KB P PB tl_sampler
 xpreamp VDD VSS INP INN PRE_P PRE_N IBIAS EN tl_preamp
 xlatch VDD VSS PRE_P PRE_N CLKL LATCH_P LATCH_N tl_strongarm
-xsr VDD VSS LATCH_N LATCH_P DOUT DOUTB tl_srlatch
-xseq VDD VSS PHI CMP PD AWAKE LATCH_P LATCH_N ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY tl_seq
+xsr VDD VSS LATCH_N LATCH_P SWAP SWAPB SET_B RESET_B DOUT DOUTB tl_srlatch
+xseq VDD VSS PHI CMP PD ORDER AWAKE SET_B RESET_B ST STB SB SBB RT RTB RB RBB X XB J JB K KB P PB SWAP SWAPB EN CLKL READY tl_seq
 
 * wire loads between blocks, from a floorplan of about 120 um by 90 um
 xcw_vc VC VSS cparasitic c=8f            ; pin to the bottom-plate switches
@@ -32,6 +32,13 @@ xcw_x X VSS cparasitic c=6f
 xcw_xb XB VSS cparasitic c=6f
 xcw_j J VSS cparasitic c=6f
 xcw_jb JB VSS cparasitic c=6f
+xcw_k K VSS cparasitic c=6f
+xcw_kb KB VSS cparasitic c=6f
+xcw_swap SWAP VSS cparasitic c=4f           ; sequencer to the crossing beside the latch
+xcw_swapb SWAPB VSS cparasitic c=4f
+xcw_setb SET_B VSS cparasitic c=3f          ; crossing to the completion detector
+xcw_resetb RESET_B VSS cparasitic c=3f
+xcw_order ORDER VSS cparasitic c=5f
 xcw_p P VSS cparasitic c=6f
 xcw_pb PB VSS cparasitic c=6f
 xcw_dout DOUT VSS cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt tl_sampler VDD VSS VC VCM INP INN ST STB SB SBB RT RTB RB RBB X XB J JB P PB
+.subckt tl_sampler VDD VSS VC VCM INP INN ST STB SB SBB RT RTB RB RBB X XB J JB K KB P PB
 
 * hold capacitors
 * Four 18.22 um units a capacitor give 2.0035 pF against 2.0042 pF for one 36.5 um
@@ -41,6 +41,12 @@ xjsn ts J INN VSS sg13_lv_nmos w=1u l=0.13u ; small, its junctions load the top 
 xjsp ts JB INN VDD sg13_lv_pmos w=4u l=0.13u ; about 4 kOhm at vcm, slow_cold
 xjrn tr J INP VSS sg13_lv_nmos w=1u l=0.13u ; matched to J_S
 xjrp tr JB INP VDD sg13_lv_pmos w=4u l=0.13u ; matched to J_S
+
+* crossed join for the second comparison order
+xksn ts K INP VSS sg13_lv_nmos w=1u l=0.13u ; same as J, so injection matches in both orders
+xksp ts KB INP VDD sg13_lv_pmos w=4u l=0.13u ; same as J
+xkrn tr K INN VSS sg13_lv_nmos w=1u l=0.13u ; same as J
+xkrp tr KB INN VDD sg13_lv_pmos w=4u l=0.13u ; same as J
 
 * park preamplifier gates at vcm
 xpsn INN P VCM VSS sg13_lv_nmos w=0.5u l=0.13u ; near minimum, parking has a whole phase

@@ -99,7 +99,7 @@ xnb ctl_n on_d VSS VSS sg13_lv_nmos w=1u l=0.13u ; as the control output
 xpb ctl_n on_d VDD VDD sg13_lv_pmos w=3.4u l=0.2u ; as the control output
 .ends tl_seq_drive
 
-.subckt tl_seq VDD VSS PHI CMP PD AWAKE OUTP OUTN ST STB SB SBB RT RTB RB RBB X XB J JB P PB EN CLKL READY
+.subckt tl_seq VDD VSS PHI CMP PD ORDER AWAKE SET_B RESET_B ST STB SB SBB RT RTB RB RBB X XB J JB K KB P PB SWAP SWAPB EN CLKL READY
 
 * power-on reset
 * The timer is held empty until vdd stands a diode and a pmos threshold above vss, so the
@@ -162,6 +162,15 @@ xph1 VDD VSS phase1_n phase1 tl_seq_inv
 xph2n VDD VSS phase1 phase2_n tl_seq_inv
 xph2 VDD VSS phase2_n phase2 tl_seq_inv
 
+* order latch
+* clocked by the internal phase, so it takes ORDER at the pair end that arms the window
+* and holds through a sleep, when the phase is frozen
+xordi1 VDD VSS ORDER order_pin_n tl_seq_inv
+xordi2 VDD VSS order_pin_n order_pin tl_seq_inv
+xord VDD VSS order_pin phase por order_q tl_seq_dffr
+xordn VDD VSS order_q order_qn tl_seq_inv
+xswd VDD VSS order_q SWAP SWAPB tl_seq_drive
+
 * valid flags
 * valid_s is clocked by the C_S close request with hold_n delayed by about 0.75 ns as data.
 * a close released by the end of a freeze follows it by 0.2 to 0.4 ns and clocks in a zero.
@@ -197,6 +206,8 @@ xdp2 VDD VSS p_wait p_late tl_seq_inv
 xpc VDD VSS P p_late p_clear tl_seq_nor2
 xdj1 VDD VSS J j_wait tl_seq_inv
 xdj2 VDD VSS j_wait j_late tl_seq_inv
+xdk1 VDD VSS K k_wait tl_seq_inv
+xdk2 VDD VSS k_wait k_late tl_seq_inv
 
 * sensor capacitor switches
 xst1 VDD VSS rb_clear x_clear P st_free_n tl_seq_nand3
@@ -224,21 +235,33 @@ xrbd VDD VSS rb_on RB RBB tl_seq_drive
 * short, join and park switches
 xx1 VDD VSS window sb_clear rb_clear x_on_n tl_seq_nand3
 xx2 VDD VSS x_on_n x_on tl_seq_inv_fast
-xj1 VDD VSS window p_clear j_on_n tl_seq_nand2
+xj1 VDD VSS window p_clear order_qn j_on_n tl_seq_nand3
 xj2 VDD VSS j_on_n j_on tl_seq_inv_fast
-xp1 VDD VSS window j_late p_on tl_seq_nor2
+xk1 VDD VSS window p_clear order_q k_on_n tl_seq_nand3
+xk2 VDD VSS k_on_n k_on tl_seq_inv_fast
+* the NOR that closes P is sized like the one that closes ST, because a stack of three
+* small pmos took the J-to-P interlock past 1 ns at slow_cold
+xp1na p_on window VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xp1nb p_on j_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xp1nc p_on k_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the inverter
+xp1pa p_m1 window VDD VDD sg13_lv_pmos w=3.6u l=0.13u ; stack of three, early input at the supply
+xp1pb p_m2 k_late p_m1 VDD sg13_lv_pmos w=3.6u l=0.13u ; stack of three
+xp1pc p_on j_late p_m2 VDD sg13_lv_pmos w=3.6u l=0.13u ; stack of three
 xxd VDD VSS x_on X XB tl_seq_drive
 xjd VDD VSS j_on J JB tl_seq_drive
+xkd VDD VSS k_on K KB tl_seq_drive
 xpd VDD VSS p_on P PB tl_seq_drive
 
 * decision detect
-* each StrongARM output sees one identical inverter, because unequal loads give the latch
-* a memory of a few mV. the weak pull-up keeps the trip below the common-mode dip of both outputs
-xdtpn outp_low OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ; trip 0.40 V at typical, 0.46 V at slow_cold
-xdtpp outp_low OUTP VDD VDD sg13_lv_pmos w=0.15u l=2u ; weak pull-up sets the low trip
-xdtnn outn_low OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as the OUTP side
-xdtnp outn_low OUTN VDD VDD sg13_lv_pmos w=0.15u l=2u ; same as the OUTP side
-xdone VDD VSS outp_low outn_low done_n tl_seq_nor2
+* Completion is read after the output crossing, so READY waits for the crossing's delay
+* in both orders. Each latch input sees one identical inverter, because unequal loads give
+* the StrongARM a memory of a few mV. The weak pull-up keeps the trip below the
+* common-mode dip of both outputs.
+xdtsn set_low SET_B VSS VSS sg13_lv_nmos w=1u l=0.13u ; trip 0.40 V at typical, 0.46 V at slow_cold
+xdtsp set_low SET_B VDD VDD sg13_lv_pmos w=0.15u l=2u ; weak pull-up sets the low trip
+xdtrn reset_low RESET_B VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as the SET_B side
+xdtrp reset_low RESET_B VDD VDD sg13_lv_pmos w=0.15u l=2u ; same as the SET_B side
+xdone VDD VSS set_low reset_low done_n tl_seq_nor2
 xdonei VDD VSS done_n done tl_seq_inv
 xdonw done VSS cparasitic c=2f ; wire to the window latch and ready gate
 

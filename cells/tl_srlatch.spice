@@ -1,4 +1,16 @@
-.subckt tl_srlatch VDD VSS SET_B RESET_B Q QB
+.subckt tl_srlatch VDD VSS IN_SET IN_RESET SWAP SWAPB SET_B RESET_B Q QB
+
+* output crossing
+* SWAP is set before the window and held through it, so the gates only pass the
+* falling StrongARM output. Each input sees one closed and one open gate in either order.
+xsw1n SET_B SWAPB IN_SET VSS sg13_lv_nmos w=2.5u l=0.13u ; least delay at slow_cold, a wider one adds more junction than it saves
+xsw1p SET_B SWAP IN_SET VDD sg13_lv_pmos w=1.5u l=0.13u ; restores the precharged high and carries the start of the fall, before the nmos turns on
+xsw2n RESET_B SWAPB IN_RESET VSS sg13_lv_nmos w=2.5u l=0.13u ; as the set side
+xsw2p RESET_B SWAP IN_RESET VDD sg13_lv_pmos w=1.5u l=0.13u ; as the set side
+xsw3n SET_B SWAP IN_RESET VSS sg13_lv_nmos w=2.5u l=0.13u ; crossed pair, same sizes
+xsw3p SET_B SWAPB IN_RESET VDD sg13_lv_pmos w=1.5u l=0.13u ; crossed pair, same sizes
+xsw4n RESET_B SWAP IN_SET VSS sg13_lv_nmos w=2.5u l=0.13u ; crossed pair, same sizes
+xsw4p RESET_B SWAPB IN_SET VDD sg13_lv_pmos w=1.5u l=0.13u ; crossed pair, same sizes
 
 * input inverters
 * The StrongARM outputs drive only these inverters, whose outputs start low in

@@ -109,7 +109,7 @@ proc lead {device indices bar_y} {
 }
 
 proc bar {bar_y x1 x2} {
-    rect m3 [expr {$x1 - 0.145}] [expr {$bar_y - 0.15}] [expr {$x2 + 0.145}] [expr {$bar_y + 0.15}]
+    rect m3 [expr {min($x1, $x2) - 0.145}] [expr {$bar_y - 0.15}] [expr {max($x1, $x2) + 0.145}] [expr {$bar_y + 0.15}]
 }
 
 proc ring_stub {device y} {
@@ -295,40 +295,53 @@ via via3 0 $bar_vc
 rect m4 -0.3 $edge_bottom 0.3 [expr {$bar_vc + 0.145}]
 
 # top-plate, join and park switches, gates up, bars down
+# The join pairs J and K of each top plate are mirror images about its riser, J outside
+# and K inside, so each top plate sees both at the same distance. Each side takes its own
+# input on the track next to the VCM bar and the other side's input on the track below.
 set yt 38.4
-set bar_ts [expr {$yt - 2.2}]
-set bar_in [expr {$yt - 1.5}]
 set bar_vcm [expr {$yt - 0.8}]
+set bar_own [expr {$yt - 1.5}]
+set bar_cross [expr {$yt - 2.2}]
+set bar_ts [expr {$yt - 2.9}]
 set vdd_top [expr {$yt - 3.6}]
 set vss_top [expr {$yt + 8.8}]
-set edge_top [expr {$yt + 13.0}]
-set lines [list J [expr {$yt + 10.3}] JB [expr {$yt + 11.0}] P [expr {$yt + 11.7}] PB [expr {$yt + 12.4}]]
+set edge_top [expr {$yt + 14.4}]
+set lines [list J [expr {$yt + 10.3}] JB [expr {$yt + 11.0}] K [expr {$yt + 11.7}] KB [expr {$yt + 12.4}] \
+    P [expr {$yt + 13.1}] PB [expr {$yt + 13.8}]]
 foreach {side s} {s -1 r 1} {
-    set st_p [mos pmos ${side}_top_p 7.0 2 [expr {$s * 3.0}] $yt 1]
-    set st_n [mos nmos ${side}_top_n 7.0 2 [expr {$s * 6.54}] $yt 1]
-    set j_n [mos nmos ${side}_join_n 1.0 1 [expr {$s * 9.825}] $yt 1]
-    set j_p [mos pmos ${side}_join_p 4.0 1 [expr {$s * 12.855}] $yt 1]
-    set p_n [mos nmos ${side}_park_n 0.5 1 [expr {$s * 15.885}] $yt 1]
-    set p_p [mos pmos ${side}_park_p 1.0 1 [expr {$s * 18.915}] $yt 1]
-    foreach device [list $st_p $st_n] {
+    set top_p [mos pmos ${side}_top_p 7.0 2 [expr {$s * 3.0}] $yt 1]
+    set cross_p [mos pmos ${side}_cross_p 4.0 1 [expr {$s * 6.965}] $yt 1]
+    set cross_n [mos nmos ${side}_cross_n 1.0 1 [expr {$s * 9.995}] $yt 1]
+    set join_n [mos nmos ${side}_join_n 1.0 1 [expr {$s * 13.025}] $yt 1]
+    set join_p [mos pmos ${side}_join_p 4.0 1 [expr {$s * 16.055}] $yt 1]
+    set top_n [mos nmos ${side}_top_n 7.0 2 [expr {$s * 19.34}] $yt 1]
+    set park_n [mos nmos ${side}_park_n 0.5 1 [expr {$s * 22.625}] $yt 1]
+    set park_p [mos pmos ${side}_park_p 1.0 1 [expr {$s * 25.655}] $yt 1]
+    foreach device [list $top_p $top_n] {
         lead $device {0 2} $bar_ts
         lead $device 1 $bar_vcm
     }
+
+    # each join device has its top-plate strip on the riser side
     set outer [expr {$s < 0 ? 0 : 1}]
-    foreach device [list $j_n $j_p] {
+    set inner [expr {1 - $outer}]
+    foreach device [list $cross_n $cross_p] {
         lead $device $outer $bar_ts
-        lead $device [expr {1 - $outer}] $bar_in
+        lead $device $inner $bar_cross
     }
-    foreach device [list $p_n $p_p] {
-        lead $device $outer $bar_in
-        lead $device [expr {1 - $outer}] $bar_vcm
+    foreach device [list $join_n $join_p] {
+        lead $device $inner $bar_ts
+        lead $device $outer $bar_own
     }
-    bar $bar_ts [expr {$s * 2.49}] [expr {$s * 13.11}]
-    bar $bar_in [expr {$s * 9.57}] [expr {$s * 19.17}]
-    foreach device [list $st_n $j_n $p_n] {
+    foreach device [list $park_n $park_p] {
+        lead $device $outer $bar_own
+        lead $device $inner $bar_vcm
+    }
+    bar $bar_ts [expr {$s * 2.49}] [expr {$s * 19.85}]
+    foreach device [list $cross_n $join_n $top_n $park_n] {
         ring_stub $device [expr {$vss_top + 0.6}]
     }
-    foreach device [list $st_p $j_p $p_p] {
+    foreach device [list $top_p $cross_p $join_p $park_p] {
         ring_stub $device $vdd_top
     }
 
@@ -337,23 +350,36 @@ foreach {side s} {s -1 r 1} {
     rect m6 [expr {$x - 0.95}] 17.0 [expr {$x + 0.95}] [expr {$bar_ts + 0.95}]
     stack $x $bar_ts 3 5
 
-    set x [expr {$s * 14.37}]
-    via via3 $x $bar_in
-    rect m4 [expr {$x - 0.2}] $bar_in [expr {$x + 0.2}] $edge_top
+    set x [expr {$s * 14.54}]
+    via via3 $x $bar_own
+    rect m4 [expr {$x - 0.2}] $bar_own [expr {$x + 0.2}] $edge_top
 
-    gate_line $st_n $edge_top
-    gate_line $st_p $edge_top
-    foreach device [list $j_n $j_p $p_n $p_p] name {J JB P PB} {
+    gate_line $top_n $edge_top
+    gate_line $top_p $edge_top
+    foreach device [list $join_n $join_p $cross_n $cross_p $park_n $park_p] name {J JB K KB P PB} {
         set line_y [dict get $lines $name]
         gate_line $device [expr {$line_y + 0.145}]
         via via2 [dict get $device xc] $line_y
     }
 }
-bar $bar_vcm -19.17 19.17
+bar $bar_vcm -25.4 25.4
 foreach {name line_y} $lines {
-    set x [dict get {J 9.825 JB 12.855 P 15.885 PB 18.915} $name]
+    set x [dict get {J 13.025 JB 16.055 K 9.995 KB 6.965 P 22.625 PB 25.655} $name]
     bar $line_y -$x $x
 }
+
+# input tracks
+# INN changes from the own track to the cross track on Metal3 at x = 0, and INP bridges
+# it on Metal4. This crossing is the only place where the two sides are not mirrored.
+bar $bar_own -25.91 0.0
+bar $bar_cross 0.0 9.74
+rect m3 -0.145 [expr {$bar_cross - 0.15}] 0.145 [expr {$bar_own + 0.15}]
+bar $bar_cross -9.74 -0.6
+bar $bar_own 0.6 25.91
+via via3 -0.6 $bar_cross
+via via3 0.6 $bar_own
+rect m4 -0.75 [expr {$bar_cross - 0.15}] 0.75 [expr {$bar_cross + 0.15}]
+rect m4 0.45 [expr {$bar_cross - 0.15}] 0.75 [expr {$bar_own + 0.15}]
 
 # vcm
 via via3 0 $bar_vcm
@@ -363,10 +389,10 @@ rect m4 -0.3 $bar_vcm 0.3 $edge_top
 # VSS runs up the left side and VDD up the right, under the ring straps. VSS also
 # ties the dummy ring on Metal5.
 rect m1 -57.0 $vss_bottom 21.0 [expr {$vss_bottom + 0.6}]
-rect m1 -57.0 $vss_top 21.0 [expr {$vss_top + 0.6}]
+rect m1 -57.0 $vss_top 27.0 [expr {$vss_top + 0.6}]
 rect m1 -57.0 $vss_bottom -55.0 [expr {$vss_top + 0.6}]
 rect m1 -21.0 $vdd_bottom 57.0 [expr {$vdd_bottom + 0.6}]
-rect m1 -21.0 $vdd_top 57.0 [expr {$vdd_top + 0.6}]
+rect m1 -27.0 $vdd_top 57.0 [expr {$vdd_top + 0.6}]
 rect m1 55.0 $vdd_bottom 57.0 [expr {$vdd_top + 0.6}]
 foreach y {-20.0 0.0 20.0} {
     stack -56.0 $y 1 4
@@ -379,13 +405,13 @@ pin VDD m1 56.0 10.0
 pin VSS m1 -56.0 10.0
 pin VC m4 0.0 $pin_bottom
 pin VCM m4 0.0 $pin_top
-pin INP m4 14.37 $pin_top
-pin INN m4 -14.37 $pin_top
-pin ST m2 -6.54 $pin_top
+pin INP m4 14.54 $pin_top
+pin INN m4 -14.54 $pin_top
+pin ST m2 -19.34 $pin_top
 pin STB m2 -3.0 $pin_top
 pin SB m2 9.05 $pin_bottom
 pin SBB m2 18.17 $pin_bottom
-pin RT m2 6.54 $pin_top
+pin RT m2 19.34 $pin_top
 pin RTB m2 3.0 $pin_top
 pin RB m2 -9.05 $pin_bottom
 pin RBB m2 -18.17 $pin_bottom

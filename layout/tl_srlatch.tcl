@@ -33,6 +33,15 @@ proc strip {layer x y1 y2} {
     rect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
+# metal1 up to metal4 at one point, with pads for the minimum area
+proc tap {x y} {
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.23}] [expr {$x + 0.16}] [expr {$y + 0.23}]
+    rect metal3 [expr {$x - 0.16}] [expr {$y - 0.23}] [expr {$x + 0.16}] [expr {$y + 0.23}]
+    foreach layer {via1 via2 via3} {
+        cut $layer $x $y
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
@@ -132,22 +141,100 @@ foreach side {-1 1} y $ycross {
     cut via2 [expr {-$xl}] $y
 }
 
-# taps, well and rails
-rect nwell -8.05 1.51 8.05 [expr {$yvdd + 1.5}]
-rect ntap -7.8 [expr {$yvdd + 0.25}] 7.8 [expr {$yvdd + 1.25}]
-rect ntapc -7.7 [expr {$yvdd + 0.35}] 7.7 [expr {$yvdd + 1.15}]
-rect metal1 -7.8 $yvdd 7.8 [expr {$yvdd + 1.25}]
-rect ptap -7.8 [expr {$yvss - 1.2}] 7.8 [expr {$yvss - 0.2}]
-rect ptapc -7.7 [expr {$yvss - 1.1}] 7.7 [expr {$yvss - 0.3}]
-rect metal1 -7.8 [expr {$yvss - 1.2}] 7.8 $yvss
+# output crossing, one column at each end
+# Each column holds the two gates that drive its own latch input, as four nmos fingers
+# and four pmos fingers on shared gate columns (SWAPB outside, SWAP inside). Its own
+# input is on the outer nmos strips and the middle pmos strip, the other input on the
+# rest, so the two columns are mirror images and each input reaches one gate of each
+# column by the same wiring. The pmos sits 1 um higher than in the latch, which leaves
+# room in the channel for the gate taps.
+set ygp 2.6
+set ycp 3.07
+set lower {IN_SET -1.95 IN_RESET -3.05}
+set upper {IN_SET 6.2 IN_RESET 5.15}
+foreach side {-1 1} half {set reset} own {IN_SET IN_RESET} other {IN_RESET IN_SET} {
+    set xc [expr {$side * 9.6}]
+    set xi [expr {$side * 6.97}]
+    set xv [expr {$side * 7.9}]
+    device sg13_lv_nmos ${half}_cross_n $xc -0.75 w 1.25 l 0.13 nf 4 topc 1 botc 0
+    device sg13_lv_pmos ${half}_cross_p $xc [expr {$ygp + 0.5}] w 0.75 l 0.13 nf 4 topc 0 botc 1
+    foreach k {-1.5 -0.5 0.5 1.5} {
+        strip metal1 [expr {$xc + $k * 0.51}] -0.08 [expr {$ygp + 0.08}]
+    }
 
-# ports
-pin VDD metal1 -7.8 $yvdd 7.8 [expr {$yvdd + 1.25}]
-pin VSS metal1 -7.8 [expr {$yvss - 1.2}] 7.8 $yvss
+    # inputs down to the lines over VSS and up to the lines over VDD
+    foreach k {-2 0 2} {
+        set x [expr {$xc + $k * 0.51}]
+        set net_n [expr {$k == 0 ? $other : $own}]
+        set net_p [expr {$k == 0 ? $own : $other}]
+        cut via1 $x -0.72
+        strip metal2 $x [expr {[dict get $lower $net_n] - 0.15}] -0.56
+        cut via2 $x [dict get $lower $net_n]
+        cut via1 $x $ycp
+        strip metal2 $x [expr {$ycp - 0.16}] [expr {[dict get $upper $net_p] + 0.15}]
+        cut via2 $x [dict get $upper $net_p]
+    }
+
+    # latch input, both middle strips, over to the input inverter's gate
+    foreach k {-1 1} {
+        set x [expr {$xc + $k * 0.51}]
+        cut via1 $x -0.72
+        cut via1 $x $ycp
+        strip metal2 $x -0.88 [expr {$ycp + 0.16}]
+    }
+    rect metal2 [expr {$xc + $side * 0.64}] 0.31 [expr {$xv - $side * 0.16}] 0.59
+    cut via1 $xv 0.45
+    rect metal1 [expr {$xv + $side * 0.16}] 0.3 [expr {$xi + $side * 0.385}] 0.6
+
+    # SWAP taps the inner gate columns, SWAPB the outer ones
+    rect metal1 [expr {$xc - 0.385}] 1.05 [expr {$xc + 0.385}] 1.35
+    tap $xc 1.2
+    rect metal4 [expr {$xc - 0.15}] -2.65 [expr {$xc + 0.15}] 1.35
+    foreach k {-1 1} {
+        set x [expr {$xc + $k * 1.1}]
+        rect metal1 [expr {$xc + $k * 0.765}] 1.75 [expr {$x + $k * 0.16}] 2.05
+        tap $x 1.9
+        rect metal4 [expr {$x - 0.15}] 1.75 [expr {$x + 0.15}] 5.8
+    }
+
+    # own input's two lines joined at the end of the cell
+    set x [expr {$side * 11.3}]
+    rect metal4 [expr {$x - 0.15}] [expr {[dict get $lower $own] - 0.15}] [expr {$x + 0.15}] [expr {[dict get $upper $own] + 0.15}]
+    cut via3 $x [dict get $lower $own]
+    cut via3 $x [dict get $upper $own]
+}
+
+# input lines and order lines
+# Each input has one line next to the devices and one at the cell edge. The lines of
+# the two inputs are kept 0.8 um apart, because at 0.3 um their 7 fF of coupling added
+# 3 ps to the delay at slow_cold.
+rect metal3 -11.45 -2.1 9.75 -1.8
+rect metal3 -9.75 -3.2 11.45 -2.9
+rect metal3 -11.45 6.05 10.77 6.35
+rect metal3 -10.77 5.0 11.45 5.3
+rect metal4 -9.75 -2.65 9.75 -2.35
+rect metal4 -10.85 5.5 10.85 5.8
+
+# taps, well and rails
+rect nwell -11.85 1.51 11.85 [expr {$yvdd + 1.5}]
+rect ntap -11.6 [expr {$yvdd + 0.25}] 11.6 [expr {$yvdd + 1.25}]
+rect ntapc -11.5 [expr {$yvdd + 0.35}] 11.5 [expr {$yvdd + 1.15}]
+rect metal1 -11.6 $yvdd 11.6 [expr {$yvdd + 1.25}]
+rect ptap -11.6 [expr {$yvss - 1.2}] 11.6 [expr {$yvss - 0.2}]
+rect ptapc -11.5 [expr {$yvss - 1.1}] 11.5 [expr {$yvss - 0.3}]
+rect metal1 -11.6 [expr {$yvss - 1.2}] 11.6 $yvss
+
+# ports, in the schematic's order
+pin VDD metal1 -11.6 $yvdd 11.6 [expr {$yvdd + 1.25}]
+pin VSS metal1 -11.6 [expr {$yvss - 1.2}] 11.6 $yvss
+pin IN_SET metal4 -11.45 0.0 -11.15 1.0
+pin IN_RESET metal4 11.15 0.0 11.45 1.0
+pin SWAP metal4 -0.5 -2.65 0.5 -2.35
+pin SWAPB metal4 -0.5 5.5 0.5 5.8
 pin SET_B metal1 -7.355 0.3 -6.585 0.6
 pin RESET_B metal1 6.585 0.3 7.355 0.6
-pin QB metal3 -4.69 -0.87 -4.39 3.65
 pin Q metal3 4.39 -0.87 4.69 3.65
+pin QB metal3 -4.69 -0.87 -4.39 3.65
 
 select top cell
 gds write build/layout/tl_srlatch.gds

@@ -11,8 +11,10 @@ def square(edges, t):
     return sum(1 for edge in edges if edge <= t) % 2
 
 
-def write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_of, t_end, header=None, drop_rows=False):
-    names = header or ["time", "v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)"]
+def write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_of, t_end, header=None, drop_rows=False,
+               extra=None):
+    extra = extra or {}
+    names = (header or ["time", "v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)"]) + list(extra)
     phi_edges = []
     for pair in pairs:
         phi_edges += [pair["t_fall"] - 500e-9, pair["t_fall"]]
@@ -26,6 +28,7 @@ def write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_of, t_end, he
         if not (drop_rows and len(rows) == 10):
             values = [t, VDD, VDD * square(phi_edges, t), VDD * square(cmp_edges, t), 0.0,
                       vc_of(t), VDD * square(dout_flips, t), VDD * square(ready_edges, t)]
+            values += [column(t) for column in extra.values()]
             rows.append(" ".join(f"{v:.6e}" for v in values[:len(names)]))
         t += STEP
     path.write_text("\n".join(rows) + "\n")
@@ -231,3 +234,91 @@ def test_nonoverlap_without_edges_fails(tmp_path):
 def test_nonoverlap_missing_switch_fails(tmp_path):
     with pytest.raises(decisions.WaveformError):
         switches_wave(tmp_path, {}, header=SWITCH_HEADER[:-1])
+
+
+# alternating order
+
+def order_wave(tmp_path, orders, joined=None, crossing=None, ready_after=(0.3e-9, 0.7e-9, 0.5e-9)):
+    """Three pairs decided in the given orders, READY rising ready_after past each DOUT flip."""
+    pairs = make_pairs()
+    joined = orders if joined is None else joined
+    crossing = orders if crossing is None else crossing
+    for pair, order in zip(pairs, orders):
+        pair["order"] = order
+    cmp_rises, dout_flips, _ready = good_timeline(pairs)
+    ready_edges = []
+    for pair, flip, delay in zip(pairs, dout_flips, ready_after):
+        if ready_edges:
+            ready_edges.append(pair["t_rise"] + 0.5e-9)
+        ready_edges.append(flip + delay)
+
+    def switch(which):
+        edges = []
+        for pair, flip, used in zip(pairs, dout_flips, joined):
+            if used == which:
+                edges += [pair["t_rise"] + 2e-9, flip - 0.2e-9]
+        return lambda t: VDD * square(edges, t)
+
+    def swap(t):
+        level = 0
+        for pair, used in zip(pairs, crossing):
+            if t >= pair["t_rise"] - 100e-9:
+                level = used
+        return VDD * level
+
+    extra = {"v(order)": lambda t: 0.0, "v(xdut.j)": switch(0), "v(xdut.k)": switch(1), "v(xdut.swap)": swap}
+    path = tmp_path / "wave.dat"
+    write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_for(pairs), 4.0e-6, extra=extra)
+    wave = decisions.Waveform(path, decisions.COLUMNS + decisions.ORDER_COLUMNS)
+    return decisions.judge(wave, {"pairs": pairs, "orders": True})
+
+
+def test_orders_known_answer(tmp_path):
+    result = order_wave(tmp_path, [0, 1, 0])
+    assert result["errors"] == 0 and result["order_errors"] == 0
+    assert min(result["ready_margins"]) == pytest.approx(0.3e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("ready_after", [(0.9e-9, 0.2e-9, 0.9e-9), (0.2e-9, 0.9e-9, 0.9e-9)])
+def test_least_ready_margin_in_both_orders(tmp_path, ready_after):
+    result = order_wave(tmp_path, [0, 1, 0], ready_after=ready_after)
+    assert min(result["ready_margins"]) == pytest.approx(0.2e-9, abs=0.1e-9)
+
+
+def test_wrong_join_is_counted(tmp_path):
+    result = order_wave(tmp_path, [0, 1, 0], joined=[0, 0, 0])
+    assert result["order_errors"] == 1 and result["errors"] == 1
+
+
+def test_wrong_crossing_is_counted(tmp_path):
+    result = order_wave(tmp_path, [0, 1, 0], crossing=[0, 1, 1])
+    assert result["order_errors"] == 1 and result["errors"] == 1
+
+
+def test_one_order_alone_fails(tmp_path):
+    with pytest.raises(decisions.WaveformError):
+        order_wave(tmp_path, [0, 0, 0])
+
+
+def test_missing_order_column_fails(tmp_path):
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    path = tmp_path / "wave.dat"
+    write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_for(pairs), 1e-6,
+               extra={"v(order)": lambda t: 0.0, "v(xdut.j)": lambda t: 0.0})
+    with pytest.raises(decisions.WaveformError):
+        decisions.Waveform(path, decisions.COLUMNS + decisions.ORDER_COLUMNS)
+
+
+def test_crossing_share_known_answer(tmp_path):
+    # dout ramps up over 10 ns from 100 ns and from 300 ns
+    path = tmp_path / "wave.dat"
+    rows = ["time v(vdd) v(phi) v(cmp) v(pd) v(vc) v(dout) v(ready)"]
+    for n in range(4001):
+        t = n * 0.1e-9
+        ramp = max(0.0, min(1.0, (t - 100e-9) / 10e-9)) if t < 200e-9 else max(0.0, min(1.0, (t - 300e-9) / 10e-9))
+        rows.append(" ".join(f"{v:.6e}" for v in (t, VDD, 0, 0, 0, 0.5, VDD * ramp, 0)))
+    path.write_text("\n".join(rows) + "\n")
+    wave = decisions.Waveform(path)
+    assert wave.crossings("v(dout)", True, 0.9) == pytest.approx([109e-9, 309e-9], abs=0.05e-9)
+    assert wave.crossings("v(dout)", True) == pytest.approx([105e-9, 305e-9], abs=0.05e-9)

@@ -57,6 +57,9 @@ rp p_drive p 1k
 rpb pb_drive pb 1k
 rj j_drive j 1k
 rjb jb_drive jb 1k
+* crossed join held open, order 0
+rk 0 k 1k
+rkb vdd kb 1k
 
 * latch clock through a kit buffer
 vclk clk_drive 0 pwl(0 0 {t_fire} 0 {t_fire+edge} {vdd})
@@ -65,16 +68,19 @@ xclk clkl clk_in vdd 0 sg13g2_buf_4
 
 * core
 xbias vdd 0 ibias pd vcm awake tl_bias
-xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
+xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb tl_sampler
 xpreamp vdd 0 inp inn pre_p pre_n ibias vdd tl_preamp
 xlatch vdd 0 pre_p pre_n clkl latch_p latch_n tl_strongarm
-xsr vdd 0 latch_n latch_p dout doutb tl_srlatch
+xsr vdd 0 latch_n latch_p swap swapb set_b reset_b dout doutb tl_srlatch
+* output crossing straight, order 0
+rswap 0 swap 1k
+rswapb vdd swapb 1k
 
 * sequencer decision detect
-xdetect_pn detect_p latch_p 0 0 sg13_lv_nmos w=1u l=0.13u
-xdetect_pp detect_p latch_p vdd vdd sg13_lv_pmos w=0.15u l=2u
-xdetect_nn detect_n latch_n 0 0 sg13_lv_nmos w=1u l=0.13u
-xdetect_np detect_n latch_n vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdetect_pn detect_p reset_b 0 0 sg13_lv_nmos w=1u l=0.13u
+xdetect_pp detect_p reset_b vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdetect_nn detect_n set_b 0 0 sg13_lv_nmos w=1u l=0.13u
+xdetect_np detect_n set_b vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * top-level wire loads
 xcw_vc vc 0 cparasitic c=8f
@@ -88,6 +94,10 @@ xcw_pren pre_n 0 cparasitic c=3f
 xcw_clkl clkl 0 cparasitic c=8f
 xcw_latchp latch_p 0 cparasitic c=4f
 xcw_latchn latch_n 0 cparasitic c=4f
+xcw_setb set_b 0 cparasitic c=3f
+xcw_resetb reset_b 0 cparasitic c=3f
+xcw_swap swap 0 cparasitic c=4f
+xcw_swapb swapb 0 cparasitic c=4f
 xcw_st st 0 cparasitic c=6f
 xcw_stb stb 0 cparasitic c=6f
 xcw_sb sb 0 cparasitic c=6f
@@ -100,6 +110,8 @@ xcw_x x 0 cparasitic c=6f
 xcw_xb xb 0 cparasitic c=6f
 xcw_j j 0 cparasitic c=6f
 xcw_jb jb 0 cparasitic c=6f
+xcw_k k 0 cparasitic c=6f
+xcw_kb kb 0 cparasitic c=6f
 xcw_p p 0 cparasitic c=6f
 xcw_pb pb 0 cparasitic c=6f
 xcw_dout dout 0 cparasitic c=5f

@@ -56,10 +56,13 @@ rp p_drive p 1k
 rpb pb_drive pb 1k
 rj j_drive j 1k
 rjb jb_drive jb 1k
+* crossed join held open, order 0
+rk 0 k 1k
+rkb vdd kb 1k
 
 * core
 xbias vdd 0 ibias pd vcm awake tl_bias
-xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
+xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb tl_sampler
 xpreamp vdd 0 inp inn pre_p pre_n ibias vdd tl_preamp
 vclk clkl 0 0
 xlatch vdd 0 pre_p pre_n clkl latch_p latch_n tl_strongarm
@@ -85,6 +88,8 @@ xcw_x x 0 cparasitic c=6f
 xcw_xb xb 0 cparasitic c=6f
 xcw_j j 0 cparasitic c=6f
 xcw_jb jb 0 cparasitic c=6f
+xcw_k k 0 cparasitic c=6f
+xcw_kb kb 0 cparasitic c=6f
 xcw_p p 0 cparasitic c=6f
 xcw_pb pb 0 cparasitic c=6f
 

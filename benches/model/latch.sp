@@ -25,13 +25,16 @@ rclk clk_drive clk_in 1k
 xclk clkl clk_in vdd 0 sg13g2_buf_4
 
 xlatch vdd 0 pre_p pre_n clkl latch_p latch_n tl_strongarm
-xsr vdd 0 latch_n latch_p dout doutb tl_srlatch
+xsr vdd 0 latch_n latch_p swap swapb set_b reset_b dout doutb tl_srlatch
+* output crossing straight, order 0
+rswap 0 swap 1k
+rswapb vdd swapb 1k
 
 * sequencer decision detect
-xdetect_pn detect_p latch_p 0 0 sg13_lv_nmos w=1u l=0.13u
-xdetect_pp detect_p latch_p vdd vdd sg13_lv_pmos w=0.15u l=2u
-xdetect_nn detect_n latch_n 0 0 sg13_lv_nmos w=1u l=0.13u
-xdetect_np detect_n latch_n vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdetect_pn detect_p reset_b 0 0 sg13_lv_nmos w=1u l=0.13u
+xdetect_pp detect_p reset_b vdd vdd sg13_lv_pmos w=0.15u l=2u
+xdetect_nn detect_n set_b 0 0 sg13_lv_nmos w=1u l=0.13u
+xdetect_np detect_n set_b vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * top-level wire loads
 xcw_prep pre_p 0 cparasitic c=3f
@@ -39,6 +42,10 @@ xcw_pren pre_n 0 cparasitic c=3f
 xcw_clkl clkl 0 cparasitic c=8f
 xcw_latchp latch_p 0 cparasitic c=4f
 xcw_latchn latch_n 0 cparasitic c=4f
+xcw_setb set_b 0 cparasitic c=3f
+xcw_resetb reset_b 0 cparasitic c=3f
+xcw_swap swap 0 cparasitic c=4f
+xcw_swapb swapb 0 cparasitic c=4f
 xcw_dout dout 0 cparasitic c=5f
 
 * output into a cell input and 10 fF
