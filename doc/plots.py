@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from simulations: python3 doc/plots.py [decision readout wake], from the project root.
+"""Datasheet plots: python3 doc/plots.py [decision readout wake order], from the project root.
 
-Needs build/layout (make layout). Runs the model, noise and wake benches through signoff sim
-under build/plots, more core runs in the model bench's folders, and writes doc/*.png.
+decision, readout and wake need build/layout (make layout). They run the model, noise and
+wake benches through signoff sim under build/plots, more core runs in the model bench's
+folders. order runs the model alone. Each writes doc/*.png.
 """
 
 import importlib.util
@@ -32,6 +33,10 @@ CONFIG = "signoff/textor_latch.toml"
 OUT = ROOT / "build" / "plots"
 CORNERS = ("typical", "slow")
 HELD_MV = (0.3, 1.0, 3.0, 10.0, 30.0)
+
+# inputs of the order plot, near the noise and the offset sigma at typical
+ORDER_NOISE_MV = 0.37
+ORDER_OFFSET_SIGMA_MV = 1.9
 
 
 def signoff_sim(bench, corner):
@@ -131,7 +136,55 @@ def wake_plot():
     figure.savefig(ROOT / "doc" / "wake.png", dpi=100)
 
 
-PLOTS = {"decision": decision_plot, "readout": readout_plot, "wake": wake_plot}
+def order_plot():
+    readout = model.Readout()
+    sigma = ORDER_NOISE_MV * 1e-3
+    offsets_mv = np.arange(0.0, 8.01, 0.5)
+    errors = {name: [] for name in ("fixed", "below", "above", "bursts")}
+    for offset_mv in offsets_mv:
+        offset = offset_mv * 1e-3
+        below, above = model.approach_words(readout, sigma, offset)
+        errors["fixed"].append(model.readout_error(readout, "fixed_0", sigma, offset, start_word=below))
+        errors["below"].append(model.readout_error(readout, "each_pair", sigma, offset, start_word=below))
+        errors["above"].append(model.readout_error(readout, "each_pair", sigma, offset, start_word=above))
+        bursts = [model.readout_error(readout, "bursts", sigma, offset, start_word=start)
+                  for start in (below, above)]
+        errors["bursts"].append(model.larger(*bursts))
+    errors = {name: np.array(values) * 1e3 for name, values in errors.items()}
+    rule = np.maximum(offsets_mv - 2 * ORDER_NOISE_MV, 0.0)
+    ppm_per_mv = model.volts_to_ppm(1e-3, readout.kvco, readout.f_vco)
+    three_sigma = 3 * ORDER_OFFSET_SIGMA_MV
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot(offsets_mv, errors["fixed"], "o-", markersize=3, color="tab:blue", label="fixed (ORDER low)")
+    axes.plot(offsets_mv, errors["below"], "o-", markersize=3, color="tab:red",
+              label="each pair, start word below balance")
+    axes.plot(offsets_mv, errors["above"], "o--", markersize=3, color="tab:red",
+              label="each pair, start word above balance")
+    axes.plot(offsets_mv, errors["bursts"], "o-", markersize=3, color="tab:green",
+              label="bursts (0 1 1 0), larger of both starts")
+    axes.plot(offsets_mv, rule, ":", color="grey", label="plus and minus (offset - 2 sigma)")
+    axes.plot(offsets_mv, -rule, ":", color="grey")
+    axes.axvline(three_sigma, color="black", linewidth=0.8, alpha=0.5)
+    axes.annotate(f"3 sigma of {ORDER_OFFSET_SIGMA_MV} mV", (three_sigma, -7.5), xytext=(3, 0),
+                  textcoords="offset points", fontsize=8)
+    ppm_axis = axes.secondary_yaxis("right", functions=(lambda mv: mv * ppm_per_mv,
+                                                        lambda ppm: ppm / ppm_per_mv))
+    ppm_axis.set_ylabel("readout error (ppm)")
+    axes.set_xlabel("comparator offset at VC (mV)")
+    axes.set_ylabel("readout error at VC (mV)")
+    axes.set_title(f"Readout error against offset, {ORDER_NOISE_MV} mV noise (model)")
+    axes.set_ylim(-8.5, 8.5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "readout_order.png", dpi=100)
+    print(f"order: bursts within {np.max(np.abs(errors['bursts'])):.3f} mV, each pair up to "
+          f"{np.max(np.abs(errors['above'])):.2f} mV, up to {offsets_mv[-1]:g} mV of offset")
+
+
+PLOTS = {"decision": decision_plot, "readout": readout_plot, "wake": wake_plot, "order": order_plot}
+SIMULATED = ("decision", "readout", "wake")
 
 
 def main():
@@ -139,9 +192,10 @@ def main():
     unknown = [name for name in names if name not in PLOTS]
     if unknown:
         sys.exit(f"plots: unknown plot {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
-    if not (ROOT / "build" / "layout").is_dir():
-        sys.exit("plots: no build/layout; run make layout first")
-    OUT.mkdir(parents=True, exist_ok=True)
+    if any(name in SIMULATED for name in names):
+        if not (ROOT / "build" / "layout").is_dir():
+            sys.exit("plots: no build/layout; run make layout first")
+        OUT.mkdir(parents=True, exist_ok=True)
     for name in names:
         PLOTS[name]()
 

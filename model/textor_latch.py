@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Behavioural model of textor-latch: decision time, offset, noise and the bang-bang readout.
+"""Behavioural model of textor-latch: decision time, offset, noise and the bang-bang readout
+in each comparison order.
 
 The readout loop and its Gaussian fit follow "A CMOS Fractional-N PLL-Based Microwave
 Chemical Sensor With 1.5% Permittivity Accuracy" (IEEE Trans. Microwave Theory and
@@ -242,7 +243,8 @@ class Curve:
 class LoopRun:
     words: np.ndarray     # word in use at each decision
     dout: np.ndarray      # decision, True when the sensor sample is higher
-    curve: Curve
+    curve: Curve          # both orders together when ORDER changes within the run
+    order: np.ndarray     # ORDER at each decision
 
 
 def tally(readout, words, dout):
@@ -252,52 +254,216 @@ def tally(readout, words, dout):
     visited, inverse, count = np.unique(words, return_inverse=True, return_counts=True)
     mean = np.bincount(inverse, weights=signed) / count
 
-    order = np.argsort(readout.difference(visited))
-    difference = readout.difference(visited[order])
-    return Curve(word=visited[order],
+    ascending = np.argsort(readout.difference(visited))
+    difference = readout.difference(visited[ascending])
+    return Curve(word=visited[ascending],
                  difference_mv=difference * 1e3,
                  difference_ppm=volts_to_ppm(difference, readout.kvco, readout.f_vco),
-                 mean=mean[order],
-                 count=count[order])
+                 mean=mean[ascending],
+                 count=count[ascending])
 
 
-def run_loop(readout, decisions, sigma, offset=0.0, seed=1, start_word=None):
+def order_signs(order, decisions):
+    """Sign with which the comparator's own offset enters at each decision, +1 for ORDER 0.
+
+    order: None for ORDER low throughout, 0 or 1 for the whole run, or one 0 or 1 a decision.
+    """
+    if order is None:
+        order = 0
+    order = np.asarray(order)
+    if order.ndim == 0:
+        order = np.full(decisions, order.item())
+    if order.shape != (decisions,):
+        raise ValueError(f"ORDER needs one value a decision, {decisions} in all")
+    if not np.all((order == 0) | (order == 1)):
+        raise ValueError("ORDER values must be 0 or 1")
+    return 1.0 - 2.0 * order.astype(float)
+
+
+def run_loop(readout, decisions, sigma, offset=0.0, seed=1, start_word=None, order=None,
+             drift=0.0, residual=0.0):
     """Closed bang-bang loop for a number of decisions.
 
-    sigma: comparator and system noise at VC (V rms). offset: input-referred offset (V), a
-    positive offset needing a higher sensor sample for DOUT = 1. start_word: defaults to
-    N_R = N_S. Each decision steps the word by one, up on DOUT = 1 so that V_R rises.
+    sigma: comparator and system noise at VC (V rms). offset: the comparator's own offset,
+    input-referred (V), a positive offset needing a higher sensor sample for DOUT = 1 with
+    ORDER low. start_word: defaults to N_R = N_S. Each decision steps the word by one, up on
+    DOUT = 1 so that V_R rises.
+
+    order: ORDER as order_signs takes it, low when omitted. With ORDER high the own offset
+    enters with the opposite sign. drift: change of the own offset at each decision (V).
+    residual: offset ahead of the input join (V), which keeps its sign in both orders.
     """
     if decisions < 1 or sigma < 0:
         raise ValueError("decisions must be at least 1 and sigma non-negative")
     word = round(readout.n_sensor * 2**readout.fractional_bits) if start_word is None else int(start_word)
     if not 0 <= word <= readout.word_max:
         raise ValueError("start word outside the word range")
+    signs = order_signs(order, decisions)
     noise = np.random.default_rng(seed).normal(0.0, sigma, decisions)
+    threshold = signs * (offset + drift * np.arange(decisions)) + residual
 
     words = np.empty(decisions, dtype=np.int64)
     dout = np.empty(decisions, dtype=bool)
     held_at_zero = float(readout.held(0))
-    for n, noise_v in enumerate(noise.tolist()):
+    for n, (noise_v, threshold_v) in enumerate(zip(noise.tolist(), threshold.tolist())):
         held = held_at_zero - word * readout.lsb
-        decision = held + noise_v - offset > 0
+        decision = held + noise_v - threshold_v > 0
         words[n] = word
         dout[n] = decision
         word = min(word + 1, readout.word_max) if decision else max(word - 1, 0)
 
-    return LoopRun(words=words, dout=dout, curve=tally(readout, words, dout))
+    return LoopRun(words=words, dout=dout, curve=tally(readout, words, dout),
+                   order=(signs < 0).astype(np.int8))
 
 
-def sweep(readout, words, decisions_per_word, sigma, offset=0.0, seed=1):
-    """Open-loop curve: the word held at each value for decisions_per_word decisions."""
+def sweep(readout, words, decisions_per_word, sigma, offset=0.0, seed=1, order=0, residual=0.0):
+    """Open-loop curve: the word held at each value for decisions_per_word decisions.
+
+    order: ORDER for the whole sweep, 0 or 1. offset and residual as in run_loop.
+    """
     words = np.asarray(words, dtype=np.int64)
     if words.ndim != 1 or words.size == 0 or decisions_per_word < 1 or sigma < 0:
         raise ValueError("words must be a non-empty list and decisions_per_word at least 1")
     if np.any(words < 0) or np.any(words > readout.word_max):
         raise ValueError("word outside the word range")
+    if order not in (0, 1):
+        raise ValueError("a sweep holds ORDER at 0 or 1")
+    threshold = (1.0 - 2.0 * order) * offset + residual
     noise = np.random.default_rng(seed).normal(0.0, sigma, (words.size, decisions_per_word))
-    dout = readout.held(words)[:, None] + noise - offset > 0
+    dout = readout.held(words)[:, None] + noise - threshold > 0
     return tally(readout, np.repeat(words, decisions_per_word), dout.ravel())
+
+
+# comparison order
+
+ORDER_SEQUENCES = ("fixed_0", "fixed_1", "each_pair", "bursts")
+
+# 1 ms at a 1 MHz PHI. the loop must cross 2 Vos after each change of ORDER (140 decisions
+# for 5.7 mV) inside the first half of a burst, which the reading leaves out
+BURST_DECISIONS = 1000
+READING_TAIL = 0.5
+BURSTS_PER_READING = 4
+READINGS = 4
+
+OFFSET_SIGMAS = 3
+DRIFT_PER_BURST = 0.1e-3        # V, far above a thermal drift over 1 ms, so that a residue shows
+ORDER_SEED = 1
+
+
+def order_sequence(sequence, decisions, burst=BURST_DECISIONS):
+    """ORDER at each decision for one of ORDER_SEQUENCES.
+
+    In bursts mode ORDER is bit 1 XOR bit 0 of the burst count, 0 1 1 0 0 1 1 0, with burst
+    decisions to a burst.
+    """
+    if decisions < 1 or burst < 1:
+        raise ValueError("decisions and burst must be at least 1")
+    n = np.arange(decisions)
+    if sequence == "fixed_0":
+        return np.zeros(decisions, dtype=np.int8)
+    if sequence == "fixed_1":
+        return np.ones(decisions, dtype=np.int8)
+    if sequence == "each_pair":
+        return (n % 2).astype(np.int8)
+    if sequence == "bursts":
+        count = n // burst
+        return ((count ^ (count >> 1)) & 1).astype(np.int8)
+    raise ValueError(f"unknown ORDER sequence {sequence!r}, choose from {', '.join(ORDER_SEQUENCES)}")
+
+
+def readings(words, burst=BURST_DECISIONS, tail=READING_TAIL):
+    """Readings of a run: the mean word over the last tail share of each burst, averaged over
+    each group of four bursts. Returns one reading (a fractional word) a group.
+
+    words: word at each decision, a whole number of groups of four bursts.
+    """
+    words = np.asarray(words, dtype=float)
+    group = BURSTS_PER_READING * burst
+    if burst < 1 or not 0 < tail <= 1:
+        raise ValueError("burst must be at least 1 and tail in (0, 1]")
+    if words.ndim != 1 or words.size == 0 or words.size % group:
+        raise ValueError(f"{words.size} words are not a whole number of readings of {group} decisions")
+    if not np.all(np.isfinite(words)):
+        raise ValueError("a word is not finite")
+    kept = max(1, round(tail * burst))
+    per_burst = words.reshape(-1, burst)[:, -kept:].mean(axis=1)
+    return per_burst.reshape(-1, BURSTS_PER_READING).mean(axis=1)
+
+
+def readout_error(readout, sequence, sigma, offset, drift_per_burst=0.0, residual=0.0,
+                  start_word=None, seed=ORDER_SEED, burst=BURST_DECISIONS, count=READINGS):
+    """Mean of count readings less the balance word, as a held difference at VC (V).
+
+    A positive error reads as a higher sensor sample, as a positive offset does with ORDER
+    low. drift_per_burst: change of the own offset over one burst (V). Other arguments as in
+    run_loop.
+    """
+    if count < 1:
+        raise ValueError("at least one reading")
+    if sequence == "bursts" and 2 * abs(offset) / readout.lsb > (1 - READING_TAIL) * burst:
+        raise ValueError("bursts too short for the loop to cross twice the offset before the reading")
+    decisions = BURSTS_PER_READING * burst * count
+    run = run_loop(readout, decisions, sigma, offset, seed, start_word,
+                   order=order_sequence(sequence, decisions, burst),
+                   drift=drift_per_burst / burst, residual=residual)
+    return float((readout.balance_word - readings(run.words, burst).mean()) * readout.lsb)
+
+
+def larger(first, second):
+    """The one of two signed values with the larger magnitude."""
+    return first if abs(first) >= abs(second) else second
+
+
+def approach_words(readout, sigma, offset, drift_per_burst=0.0, bursts=BURSTS_PER_READING * READINGS):
+    """Start words below and above balance, outside any band the loop can stall in."""
+    span = abs(offset) + abs(drift_per_burst) * bursts + 6 * sigma
+    distance = math.ceil(span / readout.lsb) + 8
+    centre = round(readout.balance_word)
+    return centre - distance, centre + distance
+
+
+def order_figures(noise_sigma, offset_sigma, drift_per_burst=DRIFT_PER_BURST, readout=None,
+                  seed=ORDER_SEED):
+    """Readout error of each sequence from a 3 sigma offset, in mV at VC and in ppm.
+
+    noise_sigma: noise at VC (V rms). offset_sigma: the comparator's own offset sigma (V).
+    drift_per_burst: the linear drift of the drift cases (V a burst). Each case runs from a
+    start word below balance and from one above it, and keeps the larger error.
+
+    Names: SEQUENCE_error (offset, noise), SEQUENCE_noiseless_error, SEQUENCE_drift_error
+    (offset and drift, noise), SEQUENCE_drift_noiseless_error, with SEQUENCE fixed (ORDER
+    low), each_pair or bursts, each in _mv and _ppm. each_pair_band is half the spread of
+    the each-pair errors from the two starts with noise, the band in which that loop stalls.
+    """
+    values = (noise_sigma, offset_sigma, drift_per_burst)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("noise, offset sigma and drift must be finite")
+    if noise_sigma < 0 or offset_sigma <= 0:
+        raise ValueError("noise must be non-negative and the offset sigma positive")
+    readout = readout or Readout()
+    offset = OFFSET_SIGMAS * offset_sigma
+    starts = approach_words(readout, noise_sigma, offset, drift_per_burst)
+
+    def ppm(volts):
+        return volts_to_ppm(volts, readout.kvco, readout.f_vco)
+
+    errors = {}
+    for name, sequence in (("fixed", "fixed_0"), ("each_pair", "each_pair"), ("bursts", "bursts")):
+        for case, drift in (("", 0.0), ("drift_", drift_per_burst)):
+            for quiet, sigma in (("", noise_sigma), ("noiseless_", 0.0)):
+                errors[f"{name}_{case}{quiet}error"] = [
+                    readout_error(readout, sequence, sigma, offset, drift, start_word=start, seed=seed)
+                    for start in starts]
+
+    figures = {"offset_mv": offset * 1e3, "drift_mv_per_burst": drift_per_burst * 1e3}
+    for name, (below, above) in errors.items():
+        error = larger(below, above)
+        figures[f"{name}_mv"] = error * 1e3
+        figures[f"{name}_ppm"] = ppm(error)
+    below, above = errors["each_pair_error"]
+    figures["each_pair_band_mv"] = (below - above) / 2 * 1e3
+    figures["each_pair_band_ppm"] = ppm((below - above) / 2)
+    return figures
 
 
 # gaussian fit
@@ -423,30 +589,81 @@ def fit_gaussian(difference, mean, count, max_evaluations=200):
                        deviance=deviance, dof=dof, p_value=p_value)
 
 
+class TwoOrderFit(NamedTuple):
+    mu: float            # mean of the two centres, the transition without the own offset
+    sigma: float         # mean of the two widths
+    own_offset: float    # half the ORDER-low centre less the ORDER-high centre
+    order_0: GaussianFit
+    order_1: GaussianFit
+
+
+def fit_two_orders(order_0, order_1, unit="mv"):
+    """Readout curves taken with ORDER held low and held high, each with its own Gaussian fit.
+
+    order_0, order_1: Curve of each run. unit: "mv" or "ppm", the difference the fits use.
+    The own offset moves the two centres apart and leaves their mean, so mu carries only
+    what sits ahead of the input join.
+    """
+    if unit not in ("mv", "ppm"):
+        raise ValueError(f"unit must be mv or ppm, not {unit!r}")
+    fits = []
+    for order, curve in ((0, order_0), (1, order_1)):
+        if not isinstance(curve, Curve):
+            raise ValueError(f"ORDER {order}: no readout curve")
+        try:
+            fits.append(fit_gaussian(getattr(curve, f"difference_{unit}"), curve.mean, curve.count))
+        except ValueError as error:
+            raise ValueError(f"ORDER {order} curve: {error}") from None
+    low, high = fits
+    return TwoOrderFit(mu=(low.mu + high.mu) / 2, sigma=(low.sigma + high.sigma) / 2,
+                       own_offset=(low.mu - high.mu) / 2, order_0=low, order_1=high)
+
+
 # command line
 
 def _loop_command(arguments):
     readout = Readout(fractional_bits=arguments.bits, word_bits=arguments.bits + 6)
+    burst = arguments.burst
+    group = BURSTS_PER_READING * burst
+    if not 1 <= group <= arguments.decisions:
+        raise ValueError(f"{arguments.decisions} decisions do not make one reading of four bursts "
+                         f"of {burst}")
+    order = order_sequence(arguments.order, arguments.decisions, burst)
     run = run_loop(readout, arguments.decisions, arguments.sigma_mv * 1e-3,
-                   offset=arguments.offset_mv * 1e-3, seed=arguments.seed)
+                   offset=arguments.offset_mv * 1e-3, seed=arguments.seed, order=order,
+                   drift=arguments.drift_mv * 1e-3 / burst)
     curve = run.curve
-    fit = fit_gaussian(curve.difference_mv, curve.mean, curve.count)
-
-    # the transition sits at offset - shift / Kvco, so the shift is added back
-    offset_mv = fit.mu + readout.shift_v * 1e3
     figures = {
         "decisions": arguments.decisions,
         "lsb_mv": readout.lsb * 1e3,
         "balance_word": readout.balance_word,
         "final_word": int(run.words[-1]),
         "words_visited": curve.word.size,
-        "system_sigma_mv": fit.sigma,
-        "system_sigma_error_mv": fit.sigma_error,
-        "system_sigma_ppm": volts_to_ppm(fit.sigma * 1e-3, readout.kvco, readout.f_vco),
-        "system_offset_mv": offset_mv,
-        "system_offset_ppm": volts_to_ppm(offset_mv * 1e-3, readout.kvco, readout.f_vco),
-        "fit_p_value": fit.p_value,
     }
+
+    # a run that changes ORDER mixes two curves, so only a fixed order is fitted
+    if arguments.order.startswith("fixed"):
+        fit = fit_gaussian(curve.difference_mv, curve.mean, curve.count)
+
+        # the transition sits at offset - shift / Kvco, so the shift is added back
+        offset_mv = fit.mu + readout.shift_v * 1e3
+        figures.update({
+            "system_sigma_mv": fit.sigma,
+            "system_sigma_error_mv": fit.sigma_error,
+            "system_sigma_ppm": volts_to_ppm(fit.sigma * 1e-3, readout.kvco, readout.f_vco),
+            "system_offset_mv": offset_mv,
+            "system_offset_ppm": volts_to_ppm(offset_mv * 1e-3, readout.kvco, readout.f_vco),
+            "fit_p_value": fit.p_value,
+        })
+
+    # readings over whole groups of bursts, a trailing part group is left out
+    values = readings(run.words[:arguments.decisions // group * group], burst)
+    error = (readout.balance_word - values.mean()) * readout.lsb
+    figures.update({
+        "readings": values.size,
+        "readout_error_mv": error * 1e3,
+        "readout_error_ppm": volts_to_ppm(error, readout.kvco, readout.f_vco),
+    })
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
 
@@ -460,6 +677,11 @@ def main(argv=None):
     loop.add_argument("--seed", type=int, default=1)
     loop.add_argument("--decisions", type=int, default=40000)
     loop.add_argument("--bits", type=int, default=12, help="fractional bits of the divider word")
+    loop.add_argument("--order", choices=ORDER_SEQUENCES, default="fixed_0",
+                      help="ORDER sequence, fixed_0 by default")
+    loop.add_argument("--burst", type=int, default=BURST_DECISIONS, help="decisions a burst")
+    loop.add_argument("--drift-mv", type=float, default=0.0,
+                      help="linear drift of the comparator offset, mV a burst")
     loop.set_defaults(handler=_loop_command)
     arguments = parser.parse_args(argv)
     try:

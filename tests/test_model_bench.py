@@ -94,3 +94,34 @@ def test_si_scales(text, value):
 def test_si_refuses_garbage():
     with pytest.raises(bench.BenchError):
         bench.si("5um")
+
+
+@pytest.fixture(scope="module")
+def order_figures():
+    return bench.figures("\n".join(bench.order_lines(0.37e-3, 1.9e-3)))
+
+
+def test_order_lines_read_back_as_figures(order_figures):
+    assert len(order_figures) == 28
+    assert all(name.startswith("order_") for name in order_figures)
+
+
+def test_order_lines_at_typical_figures(order_figures):
+    assert order_figures["order_offset_mv"] == pytest.approx(5.7)
+    assert order_figures["order_fixed_error_mv"] == pytest.approx(5.7, abs=0.1)
+    assert order_figures["order_fixed_drift_error_ppm"] == pytest.approx((5.7 + 0.825) * 60, abs=6)
+    assert abs(order_figures["order_bursts_error_mv"]) < 0.05
+    assert abs(order_figures["order_bursts_drift_error_mv"]) < 0.05
+    assert abs(order_figures["order_each_pair_noiseless_error_mv"]) == pytest.approx(5.7, abs=0.13)
+    assert 5.7 - 4 * 0.37 < order_figures["order_each_pair_band_mv"] < 5.7 - 2 * 0.37
+
+
+def test_order_lines_scale_with_the_offset_sigma():
+    figures = bench.figures("\n".join(bench.order_lines(0.37e-3, 0.95e-3)))
+    assert figures["order_fixed_noiseless_error_mv"] == pytest.approx(2.85, abs=0.05)
+
+
+@pytest.mark.parametrize("noise, offset_sigma", [(float("nan"), 1.9e-3), (0.37e-3, 0.0)])
+def test_order_lines_refuse_garbled_inputs(noise, offset_sigma):
+    with pytest.raises(ValueError):
+        bench.order_lines(noise, offset_sigma)
