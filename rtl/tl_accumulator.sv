@@ -1,4 +1,5 @@
-// divider word of the bang-bang readout, stepped once on each READY rise
+// divider word of the bang-bang readout, stepped once on each READY rise, and the
+// comparison order of the macro
 module tl_accumulator #(
     parameter int WIDTH = 16,
     parameter logic [WIDTH-1:0] START = {1'b1, {(WIDTH - 1){1'b0}}}
@@ -7,7 +8,10 @@ module tl_accumulator #(
     input  logic             rst_n,
     input  logic             ready,
     input  logic             dout,
-    output logic [WIDTH-1:0] word
+    input  logic [1:0]       mode,
+    input  logic             pd,
+    output logic [WIDTH-1:0] word,
+    output logic             order
 );
 
     // synchronisers
@@ -44,6 +48,57 @@ module tl_accumulator #(
             end else if (!up && word != '0) begin
                 word <= word - 1'b1;
             end
+        end
+    end
+
+    // power-down synchroniser
+    // The second stage takes the falling clk edge, so ORDER moves one to two clk periods
+    // after PD falls. The macro can take a PHI rise from AWAKE on, about 18 ns after PD
+    // falls at the fast corner, and a third full stage would leave less than the 5 ns that
+    // ORDER must keep from it. The stages reset low, so a PD already high at reset
+    // release is counted when it falls, and a PD low is not counted.
+    logic pd_sampled;
+    logic pd_synced;
+    logic pd_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_sampled <= 1'b0;
+        end else begin
+            pd_sampled <= pd;
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_synced <= 1'b0;
+        end else begin
+            pd_synced <= pd_sampled;
+        end
+    end
+
+    // count of PD falls
+    logic [1:0] falls;
+    logic [1:0] falls_next;
+
+    always_comb begin
+        if (pd_last && !pd_synced) begin
+            falls_next = falls + 1'b1;
+        end else begin
+            falls_next = falls;
+        end
+    end
+
+    // order: fixed 0, fixed 1, or 0 1 1 0 over the bursts
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_last <= 1'b0;
+            falls   <= '0;
+            order   <= 1'b0;
+        end else begin
+            pd_last <= pd_synced;
+            falls   <= falls_next;
+            order   <= mode[1] ? falls_next[1] ^ falls_next[0] : mode[0];
         end
     end
 

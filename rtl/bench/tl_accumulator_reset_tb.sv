@@ -9,7 +9,10 @@ module tl_accumulator_reset_tb;
     logic rst_n;
     logic ready;
     logic dout;
+    logic [1:0] mode;
+    logic pd;
     logic [WIDTH-1:0] word;
+    logic order;
 
     integer seed = 5;
     int unknowns;
@@ -22,7 +25,10 @@ module tl_accumulator_reset_tb;
         .rst_n(rst_n),
         .ready(ready),
         .dout(dout),
-        .word(word)
+        .mode(mode),
+        .pd(pd),
+        .word(word),
+        .order(order)
     );
 
     function automatic real ns(input int ps);
@@ -51,11 +57,11 @@ module tl_accumulator_reset_tb;
         watching = 1'b1;
     end
 
-    always @(clk or word) begin
-        if (watching && $isunknown(word)) begin
+    always @(clk or word or order) begin
+        if (watching && $isunknown({word, order})) begin
             unknowns++;
             if (unknowns <= 20) begin
-                $display("%0.3f ns: word %b", $realtime, word);
+                $display("%0.3f ns: word %b, order %b", $realtime, word, order);
             end
         end
     end
@@ -67,18 +73,31 @@ module tl_accumulator_reset_tb;
         #(ns(pick_ps(40, 80)));
     endtask
 
-    // inputs unknown, or at the opposite levels, until reset is asserted with them in the given state
-    task automatic reset_case(input bit ready_state, input bit dout_state, input bit unknown_before);
+    task automatic sleep();
+        pd = 1'b1;
+        #(ns(pick_ps(10, 40))) pd = 1'b0;
+        #(ns(pick_ps(20, 40)));
+    endtask
+
+    // Inputs unknown, or at the opposite levels, until reset is asserted with them in the
+    // given state. The mode is a static setting and changes only in reset.
+    task automatic reset_case(input logic [1:0] reset_mode, input bit ready_state, input bit dout_state,
+                              input bit pd_state, input bit unknown_before);
         ready = unknown_before ? 1'bx : !ready_state;
         dout = unknown_before ? 1'bx : !dout_state;
+        pd = unknown_before ? 1'bx : !pd_state;
         #(ns(pick_ps(3, 20)));
         ready = ready_state;
         dout = dout_state;
+        pd = pd_state;
         #(ns(pick_ps(0, 2))) rst_n = 1'b0;
+        mode = reset_mode;
         #(ns(pick_ps(1, 20))) rst_n = 1'b1;
-        #(ns(pick_ps(20, 60)));
+        #(ns(pick_ps(20, 60))) pd = 1'b0;
         decision(1'b1);
+        sleep();
         decision(1'b0);
+        sleep();
         decision(!dout_state);
     endtask
 
@@ -86,10 +105,13 @@ module tl_accumulator_reset_tb;
         rst_n = 1'bx;
         ready = 1'bx;
         dout = 1'bx;
+        mode = 2'bxx;
+        pd = 1'bx;
         #(ns(pick_ps(10, 30)));
+        // one round in each mode encoding
         for (int round = 0; round < ROUNDS; round++) begin
-            for (int state = 0; state < 8; state++) begin
-                reset_case(state[0], state[1], state[2]);
+            for (int state = 0; state < 16; state++) begin
+                reset_case(round[1:0], state[0], state[1], state[2], state[3]);
             end
         end
         #50;

@@ -14,18 +14,20 @@ module accumulator_lane #(
     parameter int CMP_PERIOD_PS = 20000,
     parameter int CMP_HIGH_PS = 5000,
     parameter int CLK_HALF_PS = 2500,
-    parameter int CLK_START_PS = 1001
+    parameter int CLK_START_PS = 1001,
+    parameter logic [1:0] MODE = 2'b00,
+    parameter string ORDERS = "0"
 ) ();
 
     localparam int TOP = (1 << WIDTH) - 1;
-    localparam int SETTLED = BALANCE + OFFSET_UV / UV_PER_LSB > TOP ? TOP
-                           : BALANCE + OFFSET_UV / UV_PER_LSB < 0 ? 0
-                           : BALANCE + OFFSET_UV / UV_PER_LSB;
     localparam int HISTORY = 1024;
 
     // three synchroniser stages and the edge register, then the word steps
     localparam int STEP_EDGE = 4;
     localparam int SHOWN = 20;
+
+    // ORDER follows a PD fall or a reset release within two clk periods
+    localparam real ORDER_LATENCY_NS = 4 * (CLK_HALF_PS + 2) / 1000.0;
 
     logic clk;
     logic rst_n;
@@ -34,6 +36,7 @@ module accumulator_lane #(
     logic pd;
     logic dout;
     logic ready;
+    logic order;
     logic [WIDTH-1:0] word;
 
     integer clock_seed = SEED + 1000;
@@ -50,6 +53,7 @@ module accumulator_lane #(
         .phi(phi),
         .cmp(cmp),
         .pd(pd),
+        .order(order),
         .word(word),
         .dout(dout),
         .ready(ready)
@@ -63,11 +67,20 @@ module accumulator_lane #(
         .rst_n(rst_n),
         .ready(ready),
         .dout(dout),
-        .word(word)
+        .mode(MODE),
+        .pd(pd),
+        .word(word),
+        .order(order)
     );
 
     function automatic real ns(input int ps);
         return ps / 1000.0;
+    endfunction
+
+    function automatic int settled_word(input logic pair_order);
+        int value;
+        value = BALANCE + (pair_order ? -OFFSET_UV : OFFSET_UV) / UV_PER_LSB;
+        return value > TOP ? TOP : value < 0 ? 0 : value;
     endfunction
 
     // even ps from min_ns to max_ns
@@ -89,6 +102,7 @@ module accumulator_lane #(
 
     // phase and compare clocks
     bit skip_pulse;
+    bit hold_rise;
 
     initial begin : stimulus
         phi = 1'b0;
@@ -109,7 +123,12 @@ module accumulator_lane #(
             join
         end else begin
             forever begin
-                #(ns(pick_ps(450, 550))) phi = 1'b1;
+                if (hold_rise) begin
+                    wait (!hold_rise);
+                end else begin
+                    #(ns(pick_ps(450, 550)));
+                end
+                phi = 1'b1;
                 if (!skip_pulse) begin : pulse
                     int rise;
                     rise = pick_ps(8, 40);
@@ -137,6 +156,13 @@ module accumulator_lane #(
     realtime released_at;
     realtime shortest_low = 1.0e9;
 
+    // reference model of the order
+    int falls;
+    logic order_at_arm;
+    realtime order_settles_at;
+    string orders_seen = "";
+    int checked [2];
+
     task automatic fail(input string message);
         failures++;
         if (failures <= SHOWN) begin
@@ -149,6 +175,13 @@ module accumulator_lane #(
             return from == TOP ? from : from + 1;
         end
         return from == 0 ? 0 : from - 1;
+    endfunction
+
+    function automatic logic expected_order();
+        if (rst_n !== 1'b1) begin
+            return 1'b0;
+        end
+        return MODE[1] ? falls[1] ^ falls[0] : MODE[0];
     endfunction
 
     task automatic resolve();
@@ -170,6 +203,25 @@ module accumulator_lane #(
 
     always @(negedge ready) begin
         ready_fell_at = $realtime;
+    end
+
+    // every decision in the order of its pair, and DOUT 1 when the sensor sample is higher
+    always @(comparator.window_armed) begin
+        order_at_arm = expected_order();
+    end
+
+    always @(posedge ready) begin : meaning
+        int difference;
+        if (comparator.decision_order !== order_at_arm) begin
+            fail($sformatf("pair decided in order %b, %b expected", comparator.decision_order, order_at_arm));
+        end else begin
+            difference = comparator.held_uv + (order_at_arm ? -1 : 1) * (OFFSET_UV + comparator.noise_uv);
+            if (difference != 0 && dout !== (difference > 0)) begin
+                fail($sformatf("dout %b in order %b on %0d uV held, %0d uV with offset and noise",
+                               dout, order_at_arm, comparator.held_uv, difference));
+            end
+            checked[order_at_arm]++;
+        end
     end
 
     always @(posedge ready) begin
@@ -195,6 +247,7 @@ module accumulator_lane #(
 
     always @(posedge rst_n) begin
         released_at = $realtime;
+        order_settles_at = $realtime + ORDER_LATENCY_NS;
     end
 
     always @(negedge rst_n) begin
@@ -202,6 +255,19 @@ module accumulator_lane #(
         pending = 1'b0;
         seen_low = 1'b0;
         reference = START;
+        falls = 0;
+    end
+
+    // count of PD falls, and the order of each burst at its end
+    always @(negedge pd) begin
+        if (rst_n === 1'b1) begin
+            falls++;
+            order_settles_at = $realtime + ORDER_LATENCY_NS;
+        end
+    end
+
+    always @(posedge pd) begin
+        orders_seen = {orders_seen, order === 1'b1 ? "1" : order === 1'b0 ? "0" : "x"};
     end
 
     // word checks, half a clock after each rise
@@ -238,6 +304,17 @@ module accumulator_lane #(
         end
     end
 
+    // order checks, on the same clk falls
+    always @(negedge clk) begin
+        if (checking && rst_n !== 1'bx) begin
+            if (order !== 1'b0 && order !== 1'b1) begin
+                fail($sformatf("order unknown (%b)", order));
+            end else if ((rst_n === 1'b0 || $realtime >= order_settles_at) && order !== expected_order()) begin
+                fail($sformatf("order %b after %0d PD falls, %b expected", order, falls, expected_order()));
+            end
+        end
+    end
+
     // scenario steps
     task automatic await_decisions(input int count);
         int goal;
@@ -264,6 +341,20 @@ module accumulator_lane #(
         #(ns(pick_ps(50, 300))) pd = 1'b1;
         repeat (edges) @(phi);
         #(ns(pick_ps(60, 400))) pd = 1'b0;
+    endtask
+
+    // Single-pulse lanes only, called like sleep_idle. PHI is held low through the sleep
+    // and rises 0.1 to 2 ns after the comparator wakes, the earliest PHI rise that it takes.
+    task automatic sleep_to_rise();
+        #(ns(pick_ps(50, 300))) pd = 1'b1;
+        if (!phi) begin
+            @(posedge phi);
+        end
+        hold_rise = 1'b1;
+        @(negedge phi);
+        #(ns(pick_ps(436, 500))) pd = 1'b0;
+        wait (!comparator.frozen);
+        #(ns(2 * $dist_uniform(stimulus_seed, 50, 1000))) hold_rise = 1'b0;
     endtask
 
     task automatic drop_window();
@@ -302,23 +393,25 @@ module accumulator_lane #(
         real mean;
         int spread;
         int value;
+        int settled;
+        settled = settled_word(comparator.decision_order);
         sum = 0.0;
         spread = 0;
         for (int i = decisions - count; i < decisions; i++) begin
-            value = history[i % HISTORY] - SETTLED;
+            value = history[i % HISTORY] - settled;
             sum += value;
             if (value > spread || -value > spread) begin
                 spread = value < 0 ? -value : value;
             end
         end
         mean = sum / count;
-        $display("%s: word %0.2f LSB from %0h on average over the last %0d decisions, at most %0d LSB",
-                 NAME, mean, SETTLED, count, spread);
+        $display("%s: word %0.2f LSB from %0h on average over the last %0d decisions in order %b, at most %0d LSB",
+                 NAME, mean, settled, count, comparator.decision_order, spread);
         if (mean > mean_limit || -mean > mean_limit) begin
-            fail($sformatf("settled %0.2f LSB from %0h, limit %0.2f", mean, SETTLED, mean_limit));
+            fail($sformatf("settled %0.2f LSB from %0h, limit %0.2f", mean, settled, mean_limit));
         end
         if (spread > spread_limit) begin
-            fail($sformatf("settled word strays %0d LSB from %0h, limit %0d", spread, SETTLED, spread_limit));
+            fail($sformatf("settled word strays %0d LSB from %0h, limit %0d", spread, settled, spread_limit));
         end
     endtask
 
@@ -332,9 +425,15 @@ module accumulator_lane #(
         if (pending) begin
             fail("a decision is still waiting for its step at the end");
         end
+        orders_seen = {orders_seen, order === 1'b1 ? "1" : order === 1'b0 ? "0" : "x"};
+        if (orders_seen != ORDERS) begin
+            fail($sformatf("order by burst %s, %s expected", orders_seen, ORDERS));
+        end
         failures += comparator.violations;
         $display("%s: %0d decisions (%0d at AWAKE, %0d window(s) dropped), %0d steps, shortest READY low %0.2f ns, clk period %0.3f ns",
                  NAME, decisions, comparator.wakeups, comparator.dropped, steps, shortest_low, 2 * CLK_HALF_PS / 1000.0);
+        $display("%s: mode %b, order by burst %s, DOUT checked on %0d pairs in order 0 and %0d in order 1, ORDER moved at least %0.2f ns from a PHI rise taken",
+                 NAME, MODE, orders_seen, checked[0], checked[1], comparator.closest_order_ns);
     endtask
 
     initial begin
@@ -354,6 +453,10 @@ module tl_accumulator_tb;
     localparam real MEAN_LIMIT = 1.5;
     localparam int SPREAD_LIMIT = 6;
 
+    // decisions a burst, and the last of them that must sit at the settled word
+    localparam int BURST = 56;
+    localparam int SETTLING = 32;
+
     accumulator_lane #(
         .NAME("free_running"),
         .BALANCE(32768 + 40),
@@ -363,7 +466,9 @@ module tl_accumulator_tb;
         .CMP_PERIOD_PS(20000),
         .CMP_HIGH_PS(5000),
         .CLK_HALF_PS(2498),
-        .CLK_START_PS(1001)
+        .CLK_START_PS(1001),
+        .MODE(2'b00),
+        .ORDERS("00000")
     ) free_running ();
 
     accumulator_lane #(
@@ -373,7 +478,9 @@ module tl_accumulator_tb;
         .SEED(23),
         .FREE_CMP(1'b0),
         .CLK_HALF_PS(2502),
-        .CLK_START_PS(1703)
+        .CLK_START_PS(1703),
+        .MODE(2'b01),
+        .ORDERS("11111")
     ) single_pulse ();
 
     accumulator_lane #(
@@ -386,7 +493,9 @@ module tl_accumulator_tb;
         .CMP_PERIOD_PS(80000),
         .CMP_HIGH_PS(40000),
         .CLK_HALF_PS(2506),
-        .CLK_START_PS(2405)
+        .CLK_START_PS(2405),
+        .MODE(2'b11),
+        .ORDERS("011")
     ) top_end ();
 
     accumulator_lane #(
@@ -397,8 +506,23 @@ module tl_accumulator_tb;
         .SEED(41),
         .FREE_CMP(1'b0),
         .CLK_HALF_PS(2494),
-        .CLK_START_PS(3107)
+        .CLK_START_PS(3107),
+        .MODE(2'b01),
+        .ORDERS("1")
     ) bottom_end ();
+
+    // a reset inside the eighth sleep starts the count again
+    accumulator_lane #(
+        .NAME("bursts"),
+        .BALANCE(32768 + 20),
+        .OFFSET_UV(1500),
+        .SEED(53),
+        .FREE_CMP(1'b0),
+        .CLK_HALF_PS(2506),
+        .CLK_START_PS(811),
+        .MODE(2'b10),
+        .ORDERS("011001101100")
+    ) bursts ();
 
     int failures;
 
@@ -407,7 +531,9 @@ module tl_accumulator_tb;
         single_pulse.summary();
         top_end.summary();
         bottom_end.summary();
-        failures += free_running.failures + single_pulse.failures + top_end.failures + bottom_end.failures;
+        bursts.summary();
+        failures += free_running.failures + single_pulse.failures + top_end.failures + bottom_end.failures
+                  + bursts.failures;
         $display("failures = %0d", failures);
         $finish(0);
     endtask
@@ -458,11 +584,18 @@ module tl_accumulator_tb;
                 single_pulse.sleep_idle(3);
                 single_pulse.await_decisions(60);
                 single_pulse.check_settled(64, MEAN_LIMIT, SPREAD_LIMIT);
+                single_pulse.sleep_to_rise();
+                single_pulse.await_decisions(20);
+                single_pulse.sleep_armed(2, 1'b1);
+                single_pulse.await_decisions(80);
+                single_pulse.check_settled(64, MEAN_LIMIT, SPREAD_LIMIT);
                 single_pulse.halt();
             end
             begin
                 top_end.await_decisions(30);
                 top_end.sleep_armed(2, 1'b0);
+                top_end.await_decisions(20);
+                top_end.sleep_idle(2);
                 top_end.await_decisions(20);
                 top_end.check_settled(16, 0.0, 0);
                 top_end.halt();
@@ -473,6 +606,21 @@ module tl_accumulator_tb;
                 bottom_end.await_decisions(20);
                 bottom_end.check_settled(16, 0.0, 0);
                 bottom_end.halt();
+            end
+            begin
+                bursts.await_decisions(BURST);
+                bursts.check_settled(SETTLING, MEAN_LIMIT, SPREAD_LIMIT);
+                for (int sleep = 1; sleep <= 11; sleep++) begin
+                    case (sleep)
+                        2: bursts.sleep_armed(2, 1'b0);
+                        4: bursts.sleep_idle(3);
+                        8: bursts.sleep_armed(2, 1'b1);
+                        default: bursts.sleep_to_rise();
+                    endcase
+                    bursts.await_decisions(sleep == 8 ? 2 * BURST : BURST);
+                    bursts.check_settled(SETTLING, MEAN_LIMIT, SPREAD_LIMIT);
+                end
+                bursts.halt();
             end
         join
         finish();

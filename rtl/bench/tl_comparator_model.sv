@@ -13,12 +13,15 @@ module tl_comparator_model #(
     input  logic             phi,
     input  logic             cmp,
     input  logic             pd,
+    input  logic             order,
     input  logic [WIDTH-1:0] word,
     output logic             dout,
     output logic             ready
 );
 
 `include "ready_timing.svh"
+
+    localparam real ORDER_HOLD_NS = 5.0;
 
     integer seed = SEED;
 
@@ -33,8 +36,18 @@ module tl_comparator_model #(
 
     int wakeups;
     int dropped;
-    int held_uv;
     int violations;
+
+    // order latch, and the last decision for the testbench's checks
+    logic latched_order;
+    logic decision_order;
+    int held_uv;
+    int noise_uv;
+    event window_armed;
+
+    realtime taken_rise_at = -1.0e9;
+    realtime order_moved_at = -1.0e9;
+    realtime closest_order_ns = 1.0e9;
 
     // Every delay is an even number of ps, as is every stimulus edge, so no edge of
     // the model ever meets a clk edge (odd ps) and no race decides a check.
@@ -46,10 +59,22 @@ module tl_comparator_model #(
         return ps / 1000.0;
     endfunction
 
+    // ORDER 1 swaps the held samples at the comparator inputs and its outputs back, so the
+    // offset and the noise enter with the sign of the order and DOUT keeps its meaning
     task automatic decide(input int settle_ps, input int ready_ps);
-        bit result;
-        held_uv = (BALANCE - int'(word)) * UV_PER_LSB + OFFSET_UV + $dist_normal(seed, 0, NOISE_UV);
-        result = held_uv > 0;
+        logic result;
+        int at_inputs;
+        held_uv = (BALANCE - int'(word)) * UV_PER_LSB;
+        noise_uv = $dist_normal(seed, 0, NOISE_UV);
+        decision_order = latched_order;
+        at_inputs = (latched_order === 1'b1 ? -held_uv : held_uv) + OFFSET_UV + noise_uv;
+        if (latched_order === 1'b0) begin
+            result = at_inputs > 0;
+        end else if (latched_order === 1'b1) begin
+            result = !(at_inputs > 0);
+        end else begin
+            result = 1'bx;
+        end
         armed = 1'b0;
 
         // the latch output is unknown while it resolves
@@ -60,11 +85,30 @@ module tl_comparator_model #(
         ready <= #(ns(ready_ps)) 1'b1;
     endtask
 
-    // power-on reset
+    // power-on reset, which clears the order latch too
     initial begin
         dout = 1'bx;
         ready = 1'bx;
+        latched_order = 1'b0;
         #10 ready = 1'b0;
+    end
+
+    // ORDER must keep 5 ns from every PHI rise that the sequencer takes
+    task automatic order_spacing(input realtime other_at, input string what);
+        realtime spacing;
+        spacing = $realtime - other_at;
+        if (spacing < closest_order_ns) begin
+            closest_order_ns = spacing;
+        end
+        if (spacing < ORDER_HOLD_NS) begin
+            violations++;
+            $display("%m: %0.3f ns: order and a phi rise taken %0.3f ns apart, %s last", $realtime, spacing, what);
+        end
+    endtask
+
+    always @(order) begin
+        order_moved_at = $realtime;
+        order_spacing(taken_rise_at, "order");
     end
 
     // sensor sample
@@ -83,9 +127,17 @@ module tl_comparator_model #(
     // decision comes in mid-phase, so the pair after it is void.
     always @(posedge phi) begin
         if (!frozen) begin
+            taken_rise_at = $realtime;
+            order_spacing(order_moved_at, "phi");
+            if (order !== 1'b0 && order !== 1'b1) begin
+                violations++;
+                $display("%m: %0.3f ns: order %b at a phi rise", $realtime, order);
+            end
+            latched_order = order;
             if (sensor_valid && reference_tracking) begin
                 armed = 1'b1;
                 armed_at = $realtime;
+                -> window_armed;
                 ready <= #(ns(pick_ps(PHI_TO_READY_FALL_MIN_NS, PHI_TO_READY_FALL_MAX_NS))) 1'b0;
             end else begin
                 sensor_tracking = 1'b1;

@@ -16,6 +16,12 @@ clock is gated to the window, in which both capacitors are off VC. So no held pl
 preamplifier when a capacitor is sampled, and the latch's kickback never reaches the loop
 filter.
 
+ORDER sets the comparison order of each pair. With ORDER high the crossed join pair K
+takes TS to the positive preamplifier input and TR to the negative one, and the output
+crossing in tl_srlatch swaps the latch outputs back, so DOUT keeps its meaning and the
+comparator's own offset enters with the sign of the order. Readings taken in both orders
+cancel that offset.
+
 ```
           S_SB      C_S      S_ST           J_S
  VC ──┬───o/o── BS ─||─ TS ──o/o── VCM  TS ──o/o──┬─ INN ─┐
@@ -25,7 +31,8 @@ filter.
           S_RB      C_R      S_RT           J_R  P_R ─ VCM
 
  IBIAS ──> tl_bias: bias diode and reservoir, VCM replica, wake timer ──> IBIAS to the tail, VCM, AWAKE
- PHI, CMP, PD ──> tl_seq: power-on reset, freeze, valid flags, window, non-overlap ──> switches, EN, CLKL, READY
+ PHI, CMP, PD, ORDER ──> tl_seq: power-on reset, freeze, valid flags, order latch, window, non-overlap
+                     ──> switches, EN, CLKL, SWAP, READY
 ```
 
 The sampler, the preamplifier, the StrongARM latch and the SR latch are drawn in Magic and
@@ -82,16 +89,20 @@ model needs NumPy and SciPy, and the plots Matplotlib, all from PyPI. The last l
 ## Accumulator
 
 rtl/tl_accumulator.sv keeps the divider word of the readout and steps it once on each rise
-of READY, on a clock of its own. The datasheet describes its testbench, reset test and
-stock flow.
+of READY, on a clock of its own. It also drives the macro's ORDER pin, which the macro
+latches at each PHI rise that it takes and which must not change within 5 ns of one. The
+datasheet describes its testbench, reset test and stock flow.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | in | accumulator clock, 200 MHz, asynchronous to PHI, CMP and READY |
-| rst_n | in | reset, active low, asserted and released at any time |
+| rst_n | in | reset, active low, asserted and released at any time in the fixed-0 mode and while PD is high in the others |
 | ready | in | READY of the macro, through three synchroniser stages and an edge register |
 | dout | in | DOUT of the macro, through two synchroniser stages |
+| mode[1:0] | in | order mode, a static setting changed only in reset or while PD is high |
+| pd | in | PD of the macro, through two synchroniser stages (the second on the falling clk edge) and an edge register |
 | word[15:0] | out | divider word, read by the divider on clk |
+| order | out | ORDER of the macro, registered on clk |
 
 | Item | Value |
 |---|---|
@@ -102,6 +113,14 @@ stock flow.
 | Saturation | the word holds at 0x0000 and at 0xFFFF |
 | READY at reset release | the READY stages reset high, so a READY already high is not a decision |
 | Clock | its period, with the first stage's setup and hold, below READY's shortest low time (about 9 ns) |
+| Mode | 00 ORDER fixed at 0, 01 fixed at 1, 10 and 11 bursts |
+| Bursts | ORDER is bit 1 XOR bit 0 of a 2-bit count of PD falls, so the bursts run 0 1 1 0 0 1 1 0 |
+| ORDER at reset | 0, with the count at 0, and the count takes every PD fall after the release |
+| ORDER after a PD fall | within two clk periods plus 1.8 ns, under 12 ns, so at least 5 ns before AWAKE (about 18 ns at the fast corner) |
+
+The mean of four bursts cancels a linear drift of the offset only when the group starts at
+an even count (0 1 1 0 or 1 0 0 1). A reset released while PD is high gives the next burst
+the count 1.
 
 ## Layout of the repository
 
