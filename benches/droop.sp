@@ -59,9 +59,12 @@ rp p_drive p 1k
 rpb pb_drive pb 1k
 rj j_drive j 1k
 rjb jb_drive jb 1k
+* crossed join open, order 0
+rk 0 k 1k
+rkb vdd kb 1k
 
 xbias vdd 0 ibias pd vcm awake tl_bias
-xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
+xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb tl_sampler
 xpreamp vdd 0 inp inn outp outn ibias en tl_preamp
 
 * in lock, vc moves by 1 mV in 300 ns between the samples: the error of the held

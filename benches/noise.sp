@@ -44,11 +44,14 @@ ertb rtb vdd rt 0 -1
 erbb rbb vdd rb 0 -1
 exb xb vdd x 0 -1
 ejb jb vdd j 0 -1
+* crossed join open, order 0
+vk k 0 0
+vkb kb 0 {vdd}
 epb pb vdd p 0 -1
 
 * blocks
 xbias vdd 0 ibias pd vcm awake tl_bias
-xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb p pb tl_sampler
+xsampler vdd 0 vc vcm inp inn st stb sb sbb rt rtb rb rbb x xb j jb k kb p pb tl_sampler
 xpreamp vdd 0 inp inn outp outn ibias en tl_preamp
 xlatch vdd 0 outp outn clk latch_p latch_n tl_strongarm
 

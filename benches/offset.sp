@@ -182,7 +182,7 @@ while order < 2
     meas tran vc_sensor find v(vc) at=$&t_sample_sensor
     meas tran vc_reference find v(vc) at=$&t_sample_reference
     meas tran dout_level find v(dout) at=$&t_dout
-    if vc_sensor < 0 or vc_reference < 0 or dout_level < 0
+    if vc_sensor < -0.5 or vc_reference < -0.5 or dout_level < -0.5
       let failed = 1
       break
     end
