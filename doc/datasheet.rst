@@ -91,6 +91,10 @@ Ports
    * - READY
      - digital out
      - high while DOUT holds the decision of the last complete pair
+   * - ORDER
+     - digital in
+     - comparison order of the next pair, taken at its PHI rise; 0 joins the reference
+       sample to the positive preamplifier input, 1 swaps the inputs and the latch outputs
 
 Operating conditions
 --------------------
@@ -163,6 +167,9 @@ Pin timing
    * - PD with no window armed and READY high
      -
      - none
+   * - ORDER change away from a PHI rise that the macro takes
+     - 5 ns
+     -
 
 CMP may run free from 12.5 to 50 MHz with PHI launched on a CMP fall, or give a single pulse
 a pair. C_S holds its sample through the whole reference phase, while C_R is compared right
@@ -200,7 +207,7 @@ and once the wake timer has run (AWAKE, about 25 ns after PD falls) the armed wi
 decided at once. The first decision after a wake-up is therefore flagged 21 to 40 ns after
 the release, whatever the phase of CMP.
 
-A power-on reset clears the window, the valid flags and READY. It holds its timer empty
+A power-on reset clears the window, the valid flags, the order latch and READY. It holds its timer empty
 until VDD stands a diode and a PMOS threshold above VSS, so it asserts on any supply ramp
 from 1 us to 1 ms, and the released reset cuts its detector so that it draws no current.
 A supply dip after power-up is not detected.
@@ -538,6 +545,138 @@ measured 15 ppm (Section VI-A), whose comparator alone was 0.2 mV rms (Section I
 
    Mean comparator output against the divider difference, from the model's open loop with
    the noise bench's figure at typical, and the fitted Gaussian, from doc/plots.py.
+
+Alternating order
+-----------------
+
+ORDER sets the comparison order of the next pair and is taken by an order latch in the
+sequencer at the PHI rise that ends the pair. With ORDER low TR is joined to the positive
+preamplifier input through J. With ORDER high the crossed pair K joins TS to the positive
+input and TR to the negative one, and the output crossing in front of the SR latch swaps
+the StrongARM outputs back, so DOUT keeps its meaning in both orders. The join pair that
+closes and the crossing are both set from the latch before P opens, and neither changes
+until the next pair end. The sequencer reads completion after the crossing, so READY waits
+for its delay in both orders. The latch is cleared by the power-on reset and holds through
+a sleep, because the sequencer's phase is frozen there, and an armed window is decided
+after a wake-up in the order it was armed with. ORDER may change every pair, but not within
+5 ns of a PHI rise that the macro takes, which includes the rise taken at AWAKE when PHI
+is high at the release.
+
+Every offset after the join changes sign with ORDER: the input pair, the rppd loads, the
+StrongARM and the SR latch's input inverters. The park switches inject into the
+preamplifier gates in either order, so they cancel too. What stays is the mismatch of the
+top-plate switches S_ST and S_RT, of J against K, and of the two MIM capacitors, which is a
+gain error on the held difference. The residual offset, the mean of the trip points in the
+two orders, is the row offset_residual.
+
+Each-pair alternation does not cancel the offset in the closed bang-bang loop. Inside a band
+of about plus and minus (offset - 2 sigma) the two orders' decisions alternate whatever the
+difference, so the loop stops wherever it entered the band, and an open-loop curve taken with
+alternation is the mean of two steps 2 Vos apart. The order is therefore held within a burst
+and alternated between bursts. The accumulator drives ORDER from its mode input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - ORDER
+     - Use
+   * - 00
+     - low
+     - the specified behaviour, and every locked row's bench
+   * - 01
+     - high
+     - the second half of a two-order readout curve
+   * - 10, 11
+     - bit 1 XOR bit 0 of a count of PD falls, 0 1 1 0 0 1 1 0
+     - readings averaged in groups of four bursts, starting at an even count, cancel the
+       offset and a linear drift
+
+A burst must be long enough for the loop to cross twice the offset after each change of
+order (about 140 decisions for 5 mV with one step of 0.081 mV). The readout curve is taken
+once in each fixed order, and each curve gets its own Gaussian fit. The residual offset is
+the mean of the two centres and the noise sigma the mean of the two widths
+(fit_two_orders in the model).
+
+.. figure:: readout_order.png
+
+   Readout error against comparator offset for each order sequence, from the model with
+   0.37 mV of noise at VC (doc/plots.py order). Bursts of 1000 decisions, readings over
+   the last half of each burst averaged over four bursts, the larger error of a start
+   below and a start above balance.
+
+The model bench prints the same figures at each corner with the corner's noise and a
+3 sigma offset. At typical (0.21 mV of noise, 5.0 mV offset, a drift of 0.1 mV a burst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Error, noise
+     - Error, no noise
+     - Error with drift, noise
+   * - fixed order
+     - 5.02 mV (301 ppm)
+     - 4.99 mV
+     - 5.84 mV
+   * - each pair
+     - -4.30 mV (-258 ppm)
+     - 4.99 mV
+     - -4.45 mV
+   * - bursts 0 1 1 0
+     - 0.003 mV (0.2 ppm)
+     - -0.016 mV
+     - 0.001 mV
+
+The each-pair band over the model's readout of 16 000 decisions is 4.26 mV at typical.
+
+The offset search runs in both orders on each of the 30 fixed-seed samples of the
+extracted core (benches/offset.sp). The drift comes from `make drift` (typical process at
+-40, 27 and 105 C) and the spread at the slow and fast corners from `make mismatch`, each on
+the circuit of c9c9d88, outside CI. Every one of the 90 and 60 runs gave its trip points.
+A first `make mismatch` lost 22 of the 30 slow samples, because the deck took a DOUT a few
+nV below zero for a failed measure. The deck now reads it as low, and the slow figures
+are from the run after that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ORDER low
+     - ORDER high
+     - Mean of both
+   * - offset sigma, typical, 27 C
+     - 1.61 mV
+     - 1.69 mV
+     - 0.138 mV
+   * - offset sigma, typical, -40 C
+     - 1.53 mV
+     - 1.59 mV
+     - 0.102 mV
+   * - offset sigma, typical, 105 C
+     - 1.76 mV
+     - 1.86 mV
+     - 0.165 mV
+   * - drift sigma over the 30 samples
+     - 3.42 uV/K
+     - 3.64 uV/K
+     - 0.53 uV/K
+   * - worst drift of a sample
+     - -10.2 uV/K
+     - +11.1 uV/K
+     - -1.23 uV/K
+   * - offset sigma, fast corner
+     - 1.64 mV
+     - 1.77 mV
+     - 0.172 mV
+   * - offset sigma, slow corner
+     - 1.61 mV
+     - 1.67 mV
+     - 0.113 mV
+
+The drift is the least-squares slope of each sample's trip points over the three
+temperatures. A sample's own offset drifts by up to 11 uV/K, about 1.6 mV over the
+temperature range, and the mean of the two orders by at most 1.2 uV/K.
 
 Accumulator
 -----------

@@ -253,3 +253,79 @@ Review of the model, the accumulator and the flow
        decisions, 0.2 ms at a 1 MHz PHI, and the dither spans the whole transition.
      - model tests of the closed loop (one step a decision, dither about the balance word)
        and the datasheet's readout section.
+
+Review of the alternating order
+-------------------------------
+
+The plan's section on the comparison order was reviewed in the same way before it was
+built. R23 to R26 are its faults. R27 onward were shown by the work itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - ORDER toggling each pair cannot give the readout curve. Inside a band of about
+       plus and minus (offset - 2 sigma) the two orders' decisions alternate whatever the
+       difference, so the closed loop stops wherever it entered the band, and an
+       open-loop sweep is the mean of two steps 2 Vos apart, which a Gaussian fit reports
+       as noise.
+     - serious
+     - The order is held within each burst. The readout curve is taken once in each
+       fixed order, each curve is fitted on its own, and the residual offset is the mean
+       of the two centres and sigma the mean of the two widths.
+     - model tests with curves of known offset and sigma in both orders, and the model
+       bench's each-pair figures at every corner (datasheet, Alternating order).
+   * - R24
+     - The new rows as first planned (a function, two decision and a kickback run a corner,
+       60 offset samples) took CI well past its time.
+     - serious
+     - One whole-circuit deck a corner carries errors, decision time, kickback and READY
+       timing, and the offset search runs both orders on each sample in one run.
+     - the CI time in the README.
+   * - R25
+     - Completion was detected on the StrongARM outputs ahead of the output crossing, so
+       DOUT could settle after READY's detector had fired.
+     - moderate
+     - The detector reads SET_B and RESET_B, after the crossing.
+     - alternating_ready_after_dout at every corner.
+   * - R26
+     - ORDER toggled at every PD fall gives A B A B, and a linear drift of delta a burst
+       leaves -delta/2 in the mean of four bursts.
+     - minor
+     - ORDER is bit 1 XOR bit 0 of a count of PD falls, 0 1 1 0.
+     - accumulator testbench in the bursts mode, the planted fault that takes bit 0 alone,
+       and the model's bursts figures with a drift.
+   * - R27
+     - The plan placed the first PHI rise after a wake-up at least 450 ns after PD falls.
+       The macro takes a PHI rise at AWAKE itself when PHI is high at the release, about
+       18 ns after PD falls at the fast corner, and its order latch clocks on it. An
+       accumulator with two rising-edge synchroniser stages moved ORDER up to 15.3 ns
+       after the fall, within 5 ns of that rise.
+     - moderate
+     - The second PD synchroniser stage runs on the falling clk edge, so ORDER moves
+       within 12 ns of a PD fall at 200 MHz.
+     - accumulator testbench, which fails any ORDER change within 5 ns of a PHI rise that
+       its comparator model takes, including rises 0.1 to 2 ns after its wake-up.
+   * - R28
+     - Groups of four bursts cancel a linear drift only when they start at an even count
+       (0 1 1 0). A group of 1 1 0 0 leaves a whole burst's share. A burst must also be
+       long enough for the loop to cross twice the offset after each change of order
+       (about 140 decisions for 5.7 mV with one step of 0.081 mV).
+     - moderate
+     - The readout aligns its groups on the count, which a reset clears. The model
+       refuses bursts too short for the offset. The README states both.
+     - model tests; accumulator testbench in the bursts mode with a reset inside a sleep.
+   * - R29
+     - The band in which each-pair alternation stalls is not fixed. Inside it the loop
+       still creeps toward balance, so where it stops depends on how long the readout
+       runs (4.4 mV over 16 000 decisions against the 5.0 mV of the rule at a 5.7 mV
+       offset and 0.37 mV of noise). Without noise it stops at the full offset.
+     - minor
+     - The band is given as a measured figure with its readout length.
+     - the model bench's each_pair_band figure at every corner.

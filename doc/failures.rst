@@ -438,3 +438,66 @@ Free CMP outside the measured window
    before the measured window, and the earlier pairs get one pulse each on the same grid.
    The figures are unchanged (0.314 mW, 0.720 uA), and the runs took 174 s and 157 s of
    CPU time on a lightly loaded machine.
+
+Alternating order
+-----------------
+
+Coupled inputs of the output crossing
+   The first drawn crossing ran the IN_SET and IN_RESET lines 0.3 um apart for about
+   21 um twice, 7.1 fF of coupling, and the SR latch row read 0.3032 ns against 0.3 ns at
+   slow_cold. Fix: the lines are 0.8 um apart (3.1 fF, 0.3001 ns), and the crossing gates
+   are 2.5 um nmos and 1.5 um pmos, the least delay of a slow_cold sweep of 1 to 6 um and
+   0.5 to 2 um, which gives 0.2969 ns. The sweep is flat there within about 2 ps, so the
+   row keeps 3 ps of margin on the extraction, and the schematic misses it (0.303 ns at
+   slow, 0.311 ns at slow_cold).
+
+Interlock through a stack of three
+   With K added, the NOR that closes P took j_late and k_late through the sequencer's
+   small three-input NOR, and the longest interlock delay read 1.26 ns at slow_cold in the
+   function run (schematic) against 1 ns. Fix: that NOR is drawn out with 3.6 um pmos, as
+   the NOR that closes ST, which gives 0.87 ns.
+
+Newton stall at the bias input
+   The alternating deck at the fast corner (schematic) stopped with a timestep too small
+   at the IBIAS node 373 ns into the supply ramp, and a whole-circuit run with a free
+   50 MHz CMP, PD sleeps off its grid and 200 mV pairs (extracted core, fast) stopped there
+   at a wake-up. Neither gmin, abstol, itl4 nor maxord moved the stop by a picosecond, so
+   Newton failed at one operating point whatever the step. A 1 TOhm shunt, a tenfold
+   tighter vntol, a smaller pad resistance or removing any one gate from the node each ran
+   it through, and the node held 0.33 V with no edge near the stop. The same vntol set for
+   every bench stopped the 100 us ramp of the reset bench at the fast corner at the PHI
+   node. The function deck at the fast corner (extracted core) then stopped at the same
+   node 5.5 us into its pattern. Fix: the alternating deck, which carries the free CMP,
+   the off-grid sleep and the 200 mV pairs at every corner, and the function deck set
+   vntol=1e-7, and no other deck does. At slow_cold (schematic, the
+   pattern before the 200 mV pairs were added) its four figures and the wake-up time
+   agreed with the run without it within 0.02 %.
+
+Order latch shorted to its pin
+   The first order latch in tl_seq drove an internal net named order, which SPICE reads as
+   the same node as the port ORDER, because names are not case-sensitive. SWAP followed
+   the pin 0.2 ns after it moved, and in the alternating deck at typical the armed window
+   of a sleep switched from J to K when ORDER changed inside the sleep. DOUT stayed right,
+   because the join and the crossing moved together. Fix: the latch drives order_q and
+   order_qn, and the deck's checker compares the join that closed and the crossing's
+   level with ORDER at each pair end.
+
+Crossings read at the wrong level
+   The first change to the decision checker let one crossing's interpolation share
+   overwrite the level that the following samples were compared against. The function
+   run at typical then counted 16 READY rises and 6 errors on a clean waveform. Fix: the
+   share has a name of its own, and a test reads a ramp at 50 % and 90 % twice.
+
+Warm-up pair after a large move of VC
+   In the first alternating pattern the first 1 mV pair at 0.8 V, right after 450 mV of
+   VC movement, held -0.63 mV against its nominal +1 mV, and the pair that followed lost
+   its timed DOUT edge. Fix: the first pair at 0.8 V is a +10 mV warm-up, and warm-ups are
+   not timed.
+
+Kickback read after a move of VC
+   Measured from the first pairs at 0.8 V, VC against its twin read 1.77 mV at typical,
+   because the twin's own charge from the planned move relaxes through the loop filter
+   over microseconds. A +10 mV warm-up at 0.35 V then read 0.84 mV for the same reason.
+   Fix: the kickback figure is taken over the stretch at 0.35 V, where the deck starts
+   in lock, from the end of a 1 mV warm-up pair as in the kickback pattern (0.53 mV at
+   typical, schematic).

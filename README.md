@@ -39,27 +39,37 @@ The sampler, the preamplifier, the StrongARM latch and the SR latch are drawn in
 simulated from their extracted layouts (capacitance only). The bias, the sequencer and the
 top level are schematics with estimated wire loads.
 
+## Results
+
+Figures from `signoff run` in a fresh clone of a93e123 on this machine (extracted sampler,
+preamplifier, StrongARM and SR latch, schematic bias and sequencer), except where the run
+column names the bench run of 5bb002a at the fast corner. The datasheet, doc/datasheet.rst,
+has every row with its source, the model, the readout and the alternating order.
+
+| Row | Limit | Figure | Worst corner | Run |
+|---|---|---|---|---|
+| decision time at 1 mV | at most 2 ns | 1.060 ns | slow, vc = 0.35 V | a93e123 |
+| decision time at 1 mV, ORDER toggling each pair | at most 2 ns | 1.066 ns | slow | a93e123 |
+| wrong decisions, ORDER toggling each pair | 0 | 0 | every corner | a93e123 |
+| kickback at VC in lock | at most 1 mV | 0.527 mV | slow_cold, vc = 0.35 V | a93e123 |
+| wake-up | at most 50 ns | 40.1 ns | slow_cold | a93e123 |
+| input-referred noise (.noise estimate) | at most 0.5 mV | 0.329 mV | fast | 5bb002a |
+| power-down current, fast, 105 C | at most 2 uA | 0.772 uA | fast | a93e123 |
+| active power | at most 1.0 mW | 0.314 mW | typical | a93e123 |
+| offset sigma, ORDER low (stretch) | at most 3 mV | 1.61 mV | typical, 30 samples | a93e123 |
+| residual offset sigma, mean of both orders | at most 0.3 mV | 0.138 mV | typical, 30 samples | a93e123 |
+| droop over a 1.4 us reference phase | at most 0.1 mV | 0.115 mV, unmet | fast, 105 C | 5bb002a |
+
 ## Status
 
-The datasheet, doc/datasheet.rst, holds the ports, pin timing, operating conditions and
-operation, the results table with every row, its limit, figure, worst corner and source,
-the model with its parameters at each corner, the readout, the accumulator and the layout.
-Its figures are from `signoff run` as `.ci/run` runs it in a fresh clone, on commit
-9da343e. Every row of the specification is met at every corner it names, the stretch row
-for the offset too, and the four planted faults are caught (a StrongARM input slip and a
-layout slip by lvs, a bias diode of two units by the preamplifier gain row, and an
-accumulator that steps on both READY edges by its testbench). That run took 104.5
-CPU-minutes of user time and 15.0 minutes of wall time on 8 cores. The earlier runs, with
-fewer benches, took 100.5 to 117.3 CPU-minutes, so runs of the same benches can differ by
-about 15 % on this machine, and the margin to the 120 CPU-minutes that CI may take is
-about that size.
-
-The macro's configuration and the four drawn blocks each end at `SIGNOFF PASS`. The
-project's own open items stand in [signoff/pending](signoff/pending) with their reasons:
-the comparison order that alternates each pair (later work), the lowest PHI frequency of
-the plan, which is not held at 105 C, and the run time of the whole-circuit benches, which
-is over the plan's 2 CPU-minutes a run. The crossings of the corners, which are not part of
-CI, are on the Crossing runs page in doc/ and all pass.
+The block configurations of the four drawn leaves end at `SIGNOFF PASS`. The macro's
+configuration does not: the droop over the longest reference phase rose past its row when
+the crossed join pair added its junctions to the held top plates, and it stands on the
+pending list. The project's own open items stand in [signoff/pending](signoff/pending)
+with their reasons. The run of a93e123 took 81.2 CPU-minutes of user time and 17.8 minutes
+of wall time on 8 cores, with a second simulation load beside it. It also stopped the
+function run at the fast corner and had the noise and droop decks on the old sampler
+ports, which 5bb002a mends.
 
 ## Commands
 
@@ -78,7 +88,8 @@ layouts alone: `make layout`, which writes build/layout/*.gds. The accumulator's
 and reset test: `make logic`. Its stock flow: `make flow`. The model's readout loop with its
 Gaussian fit: `make loop`. The datasheet plots: `make plots`, and the layout pictures:
 `klayout -zz -r doc/layout_png.py` after `make layout`. The crossing runs, which are not
-part of CI: `make crossings`.
+part of CI: `make crossings`. The offset search in both orders over temperature and at the
+slow and fast corners, also outside CI: `make drift` and `make mismatch`.
 
 The project needs the `signoff` command, the project's sign-off tool, installed on the
 machine together with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD,
