@@ -41,35 +41,34 @@ top level are schematics with estimated wire loads.
 
 ## Results
 
-Figures from `signoff run` in a fresh clone of a93e123 on this machine (extracted sampler,
-preamplifier, StrongARM and SR latch, schematic bias and sequencer), except where the run
-column names the bench run of 5bb002a at the fast corner. The datasheet, doc/datasheet.rst,
-has every row with its source, the model, the readout and the alternating order.
+Figures from `signoff run` as `.ci/run` runs it, in a fresh clone of 5bb002a on this
+machine (extracted sampler, preamplifier, StrongARM and SR latch, schematic bias and
+sequencer). The datasheet, doc/datasheet.rst, has every row with its source, the model,
+the readout and the alternating order.
 
-| Row | Limit | Figure | Worst corner | Run |
-|---|---|---|---|---|
-| decision time at 1 mV | at most 2 ns | 1.060 ns | slow, vc = 0.35 V | a93e123 |
-| decision time at 1 mV, ORDER toggling each pair | at most 2 ns | 1.066 ns | slow | a93e123 |
-| wrong decisions, ORDER toggling each pair | 0 | 0 | every corner | a93e123 |
-| kickback at VC in lock | at most 1 mV | 0.527 mV | slow_cold, vc = 0.35 V | a93e123 |
-| wake-up | at most 50 ns | 40.1 ns | slow_cold | a93e123 |
-| input-referred noise (.noise estimate) | at most 0.5 mV | 0.329 mV | fast | 5bb002a |
-| power-down current, fast, 105 C | at most 2 uA | 0.772 uA | fast | a93e123 |
-| active power | at most 1.0 mW | 0.314 mW | typical | a93e123 |
-| offset sigma, ORDER low (stretch) | at most 3 mV | 1.61 mV | typical, 30 samples | a93e123 |
-| residual offset sigma, mean of both orders | at most 0.3 mV | 0.138 mV | typical, 30 samples | a93e123 |
-| droop over a 1.4 us reference phase | at most 0.1 mV | 0.115 mV, unmet | fast, 105 C | 5bb002a |
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| decision time at 1 mV | at most 2 ns | 1.060 ns | slow, vc = 0.35 V |
+| decision time at 1 mV, ORDER toggling each pair | at most 2 ns | 1.066 ns | slow |
+| wrong decisions, ORDER toggling each pair | 0 | 0 | every corner |
+| kickback at VC in lock | at most 1 mV | 0.527 mV | slow_cold, vc = 0.35 V |
+| wake-up | at most 50 ns | 40.1 ns | slow_cold |
+| input-referred noise (.noise estimate) | at most 0.5 mV | 0.367 mV | slow |
+| power-down current, fast, 105 C | at most 2 uA | 0.772 uA | fast |
+| active power | at most 1.0 mW | 0.314 mW | typical |
+| offset sigma, ORDER low (stretch) | at most 3 mV | 1.61 mV | typical, 30 samples |
+| residual offset sigma, mean of both orders | at most 0.3 mV | 0.138 mV | typical, 30 samples |
+| droop over a 1.4 us reference phase | at most 0.1 mV | 0.115 mV, unmet | fast, 105 C, vc = 0.35 V |
 
 ## Status
 
 The block configurations of the four drawn leaves end at `SIGNOFF PASS`. The macro's
-configuration does not: the droop over the longest reference phase rose past its row when
-the crossed join pair added its junctions to the held top plates, and it stands on the
-pending list. The project's own open items stand in [signoff/pending](signoff/pending)
-with their reasons. The run of a93e123 took 81.2 CPU-minutes of user time and 17.8 minutes
-of wall time on 8 cores, with a second simulation load beside it. It also stopped the
-function run at the fast corner and had the noise and droop decks on the old sampler
-ports, which 5bb002a mends.
+configuration ends at `SIGNOFF OPEN`: the droop over the longest reference phase rose past
+its row when the crossed join pair added its junctions to the held top plates, and it
+stands on the pending list with the project's other open items
+([signoff/pending](signoff/pending)). Every other row is met, and the six planted faults
+are caught. The run of 5bb002a took 85.9 CPU-minutes of user time and 15.5 minutes of wall
+time on 8 cores.
 
 ## Commands
 
