@@ -501,3 +501,8 @@ Kickback read after a move of VC
    Fix: the kickback figure is taken over the stretch at 0.35 V, where the deck starts
    in lock, from the end of a 1 mV warm-up pair as in the kickback pattern (0.53 mV at
    typical, schematic).
+
+Offset search took a low DOUT for a failed measure
+   The offset deck started each measure at -1 and read any value below zero as a measure
+   that failed. At the slow corner DOUT settles a few nV below zero, and `make mismatch`
+   lost 22 of its 30 slow samples. Fix: only a value below -0.5 V counts as failed.
