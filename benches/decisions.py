@@ -9,6 +9,7 @@ as name = number.  Any missing file, column or event is an error (exit status 2)
 """
 
 import json
+import math
 import os
 import sys
 from bisect import bisect_left
@@ -18,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("v(vdd)", "v(phi)", "v(cmp)", "v(pd)", "v(vc)", "v(dout)", "v(ready)")
 SWITCHES = ("st", "sb", "rt", "rb", "x", "j", "p")
 ORDER_COLUMNS = ("v(order)", "v(xdut.j)", "v(xdut.k)", "v(xdut.swap)")
+SAMPLE_COLUMNS = ("v(xdut.st)", "v(xdut.rt)")
 DOUT_SETTLED = 0.9       # dout has settled once it is this share of the way to its new level
 SUPPLY_UP = 0.9          # crossings are counted once vdd is above this share of its end value
 DOUT_SETTLE = 20e-12     # dout is read this long after a ready rise
@@ -60,9 +62,12 @@ class Waveform:
             if len(fields) != len(header):
                 raise WaveformError(f"{path} line {number}: {len(fields)} fields, {len(header)} expected")
             try:
-                rows.append([float(field) for field in fields])
+                values = [float(field) for field in fields]
             except ValueError:
                 raise WaveformError(f"{path} line {number}: not a number")
+            if not all(math.isfinite(value) for value in values):
+                raise WaveformError(f"{path} line {number}: not a finite number")
+            rows.append(values)
         if len(rows) < 2:
             raise WaveformError(f"{path} holds fewer than two samples")
         self.time = [row[0] for row in rows]
@@ -135,6 +140,9 @@ def judge(wave, pattern):
     order_errors = 0
     settled_rises = wave.crossings("v(dout)", True, DOUT_SETTLED) if pattern.get("orders") else []
     settled_falls = wave.crossings("v(dout)", False, 1 - DOUT_SETTLED) if pattern.get("orders") else []
+    st_falls = wave.crossings("v(xdut.st)", rising=False) if pattern.get("samples") else []
+    rt_falls = wave.crossings("v(xdut.rt)", rising=False) if pattern.get("samples") else []
+    sample_errors = 0
 
     for number, pair in enumerate(pairs):
         t_fall, t_rise = pair["t_fall"], pair["t_rise"]
@@ -142,18 +150,24 @@ def judge(wave, pattern):
         used.update(rises)
         held = wave.value("v(vc)", t_fall) - wave.value("v(vc)", t_rise)
         line = f"pair {number}: held {held * 1e3:+.3f} mV"
+        on_samples = ""
+        if pattern.get("samples") and rises:
+            right, on_samples = judge_samples(wave, st_falls, rt_falls, t_rise, rises[0])
+            sample_errors += 0 if right else 1
         if not pair["decides"]:
             extra += len(rises)
-            report.append(line + (f", {len(rises)} unexpected ready rise(s)" if rises else ", no decision as planned"))
+            report.append(line + (f", {len(rises)} unexpected ready rise(s)" if rises else ", no decision as planned")
+                          + on_samples)
             continue
         nominal = pair["nominal_mv"] * 1e-3
         if nominal == 0 or held * nominal <= 0:
             wrong += 1
-            report.append(line + f", stimulus missed its nominal {nominal * 1e3:+.3f} mV, cannot judge")
+            report.append(line + f", stimulus missed its nominal {nominal * 1e3:+.3f} mV, cannot judge" + on_samples)
             continue
         if not rises or rises[0] > pair["t_due"]:
             missing += 1
-            report.append(line + (f", late decision at {rises[0] * 1e9:.1f} ns" if rises else ", missing decision"))
+            report.append(line + (f", late decision at {rises[0] * 1e9:.1f} ns" if rises else ", missing decision")
+                          + on_samples)
             extra += max(len(rises) - 1, 0)
             continue
         extra += len(rises) - 1
@@ -183,19 +197,22 @@ def judge(wave, pattern):
                         raise WaveformError(f"dout never settles after {change * 1e9:.1f} ns")
                     ready_margins.append(rises[0] - settle)
         report.append(line + f", dout {got}, expected {expected}" + ("" if got == expected else ", WRONG")
-                      + joined + (f", decided {delay * 1e9:.3f} ns after cmp" if delay is not None else ""))
+                      + joined + (f", decided {delay * 1e9:.3f} ns after cmp" if delay is not None else "")
+                      + on_samples)
 
     stray = [t for t in ready_rises if t not in used]
     extra += len(stray)
     for t in stray:
         report.append(f"ready rose at {t * 1e9:.1f} ns outside any pair end")
     decisions = sum(1 for t in ready_rises if t in used)
-    if pattern.get("orders") and timed_orders != {0, 1}:
+    timing_orders = pattern.get("orders") and any(pair.get("timed", True) for pair in pairs)
+    if timing_orders and timed_orders != {0, 1}:
         raise WaveformError(f"decisions were timed in order(s) {sorted(timed_orders)} only")
     return {
         "report": report,
-        "errors": wrong + missing + extra + order_errors,
+        "errors": wrong + missing + extra + order_errors + sample_errors,
         "order_errors": order_errors,
+        "sample_errors": sample_errors,
         "ready_margins": ready_margins,
         "wrong": wrong,
         "missing": missing,
@@ -203,6 +220,24 @@ def judge(wave, pattern):
         "decisions": decisions,
         "decision_times": decision_times,
     }
+
+
+def judge_samples(wave, st_falls, rt_falls, t_rise, t_ready):
+    """Dout after a ready rise against the difference that C_S and C_R really hold.
+
+    C_S holds VC from its last ST opening before the pair end, and C_R from its last RT
+    opening before the ready rise. Returns whether dout is right, and the words for the report.
+    """
+    t_st = next((t for t in reversed(st_falls) if t < t_rise), None)
+    t_rt = next((t for t in reversed(rt_falls) if t < t_ready), None)
+    if t_st is None or t_rt is None or t_rt <= t_st:
+        return False, ", no ST and RT openings before the decision, WRONG ON SAMPLES"
+    sampled = wave.value("v(vc)", t_st) - wave.value("v(vc)", t_rt)
+    got = wave.level("v(dout)", t_ready + DOUT_SETTLE)
+    expected = 1 if sampled > 0 else 0
+    right = sampled != 0 and got == expected
+    return right, (f", sampled {sampled * 1e3:+.3f} mV from ST at {t_st * 1e9:.2f} ns and RT at {t_rt * 1e9:.2f} ns"
+                   f", dout {got}, expected {expected}" + ("" if right else ", WRONG ON SAMPLES"))
 
 
 def joined_order(wave, t_rise, t_ready):
@@ -277,6 +312,8 @@ def main(argv):
         columns = COLUMNS + tuple(f"v(xdut.{name})" for name in SWITCHES) if pattern.get("switches") else COLUMNS
         if pattern.get("orders"):
             columns += ORDER_COLUMNS
+        if pattern.get("samples"):
+            columns += tuple(name for name in SAMPLE_COLUMNS if name not in columns)
         wave = Waveform(path, columns)
         result = judge(wave, pattern)
         wake = wake_figures(wave, pattern) if pattern.get("wake") else None
@@ -299,7 +336,10 @@ def main(argv):
         print(f"t_decision_ns = {max(result['decision_times']) * 1e9:.4f}")
     if pattern.get("orders"):
         print(f"order_errors = {result['order_errors']}")
-        print(f"t_ready_after_dout_ns = {min(result['ready_margins']) * 1e9:.4f}")
+        if result["ready_margins"]:
+            print(f"t_ready_after_dout_ns = {min(result['ready_margins']) * 1e9:.4f}")
+    if pattern.get("samples"):
+        print(f"sample_errors = {result['sample_errors']}")
     if delays:
         print(f"t_nonoverlap_min_ns = {min(delays) * 1e9:.4f}")
         print(f"t_nonoverlap_max_ns = {max(delays) * 1e9:.4f}")

@@ -13,6 +13,7 @@ open loop, so what reaches the samples is checked from v(vc) itself.
 
 import json
 import math
+import random
 import sys
 from pathlib import Path
 
@@ -703,9 +704,94 @@ def alternating_case():
                      "wake": [{"t_release": release, "held_mv": -held * 1e3, "limit": 200e-9}]}
     return case
 
+
+T_WAKE_LONGEST = 40e-9    # AWAKE after PD falls, slow_cold
+
+
+def random_case(seed=1):
+    """Pairs of 1 to 200 mV of random sign at random levels of VC, phases of 460 ns to 1 us
+    on a free 50 MHz CMP, two sleeps off its grid and ORDER changes at random instants.
+
+    Each sleep keeps 30 ns from the PHI edges and 70 ns after its release, so the wake-up
+    falls in the same phase at every corner. ORDER keeps 20 ns from every PHI edge, the
+    hidden ones too, from each PD rise and from each release until AWAKE, because the order
+    latch takes it when a frozen phase jumps high at the wake-up.
+    """
+    rng = random.Random(seed)
+    count = 8
+    signs = [1, -1] * (count // 2)
+    rng.shuffle(signs)
+    levels = []
+    for number, sign in enumerate(signs):
+        held = round(1e-3 * 200 ** rng.random(), 4)
+        # the first tracking after power-on moves the first pair by a few mV
+        if number == 0:
+            held = max(held, 10e-3)
+        centre = round(rng.uniform(0.35 + held / 2, 0.8 - held / 2), 4)
+        levels.append((centre + sign * held / 2, centre - sign * held / 2))
+
+    # phases launched on CMP falls
+    t_first = T_RAMP + 0.5e-6 + CMP_HIGH
+    grid_start = t_first - CMP_HIGH
+    steps = 0
+    phases = []
+    for vs, vr in levels:
+        phases.append((t_first + steps * CMP_PERIOD, 1, vs))
+        steps += rng.randint(23, 50)
+        phases.append((t_first + steps * CMP_PERIOD, 0, vr))
+        steps += rng.randint(23, 50)
+    phases.append((t_first + steps * CMP_PERIOD, 1, levels[-1][0]))
+    t_last = phases[-1][0]
+    edges = [start for start, _level, _target in phases]
+
+    def off_grid(t):
+        offset = (t - grid_start) % CMP_PERIOD
+        return all(abs(offset - edge) > 1e-9 for edge in (0.0, CMP_HIGH, CMP_PERIOD))
+
+    # sleeps after the first pair, at least 2 us apart
+    sleeps = []
+    while len(sleeps) < 2:
+        rise = round(rng.uniform(phases[2][0], t_last - 700e-9), 10)
+        fall = round(rise + rng.uniform(150e-9, 500e-9), 10)
+        if not (off_grid(rise) and off_grid(fall)):
+            continue
+        if any(rise - 30e-9 <= edge <= rise + 30e-9 or fall - 30e-9 <= edge <= fall + 70e-9 for edge in edges):
+            continue
+        if any(rise < other_fall + 2e-6 and other_rise < fall + 2e-6 for other_rise, other_fall in sleeps):
+            continue
+        sleeps.append((rise, fall))
+    sleeps.sort()
+
+    # order changes
+    keep_out = [(edge - 20e-9, edge + 20e-9) for edge in edges]
+    for rise, fall in sleeps:
+        keep_out += [(rise - 20e-9, rise + 20e-9), (fall - 20e-9, fall + T_WAKE_LONGEST + 20e-9)]
+    changes = []
+    while len(changes) < count + 2:
+        t = round(rng.uniform(t_first, t_last), 10)
+        if any(start <= t <= end for start, end in keep_out) or any(abs(t - other) < 20e-9 for other in changes):
+            continue
+        changes.append(t)
+    order = [(t, (number + 1) % 2) for number, t in enumerate(sorted(changes))]
+
+    first = grid_start - 5 * CMP_PERIOD
+    t_end = t_last + 50e-9
+    case = build("random", phases, [], sleeps, free_cmp=[(first, t_end, CMP_PERIOD)], v_start=levels[0][0],
+                 t_end=t_end,
+                 notes=f"seeded random pattern, random.Random({seed}): {count} pairs of 1 to 200 mV, two sleeps off "
+                       "the CMP grid and ORDER changes at random instants")
+    case["order"] = order
+    case = attach_nominal(case, phases)
+    for pair in case["pairs"]:
+        pair["order"] = order_at(order, pair["t_rise"])
+        pair["timed"] = False
+    case["extra"] = {"seed": seed, "orders": True, "samples": True}
+    return case
+
+
 def all_cases():
     return [function_case(), decision_case(), kickback_case(), wake_case(), pdcurrent_case(), power_case(),
-            longphase_case(), longsleep_case(), alternating_case()]
+            longphase_case(), longsleep_case(), alternating_case(), random_case()]
 
 
 def main(argv):

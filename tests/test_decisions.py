@@ -322,3 +322,75 @@ def test_crossing_share_known_answer(tmp_path):
     wave = decisions.Waveform(path)
     assert wave.crossings("v(dout)", True, 0.9) == pytest.approx([109e-9, 309e-9], abs=0.05e-9)
     assert wave.crossings("v(dout)", True) == pytest.approx([105e-9, 305e-9], abs=0.05e-9)
+
+
+# judging on the samples that ST and RT took
+
+def sample_wave(tmp_path, vc_of, st_delay=0.3e-9, rt_delay=0.5e-9, st_column=True):
+    """Three pairs decided right on their PHI edges, with ST and RT opening the given delays after them."""
+    pairs = make_pairs()
+    cmp_rises, dout_flips, ready_edges = good_timeline(pairs)
+    st_edges, rt_edges = [], []
+    for pair in pairs:
+        st_edges += [pair["t_fall"] - 498e-9, pair["t_fall"] + st_delay]
+        rt_edges += [pair["t_fall"] + 2e-9, pair["t_rise"] + rt_delay]
+    extra = {"v(xdut.st)": (lambda t: VDD * square(st_edges, t)) if st_column else (lambda t: 0.0),
+             "v(xdut.rt)": lambda t: VDD * square(rt_edges, t)}
+    path = tmp_path / "wave.dat"
+    write_wave(path, pairs, dout_flips, ready_edges, cmp_rises, vc_of(pairs), 4.0e-6, extra=extra)
+    wave = decisions.Waveform(path, decisions.COLUMNS + decisions.SAMPLE_COLUMNS)
+    return decisions.judge(wave, {"pairs": pairs, "samples": True})
+
+
+def test_samples_known_answer(tmp_path):
+    result = sample_wave(tmp_path, vc_for)
+    assert result["errors"] == 0 and result["sample_errors"] == 0
+    assert "sampled +1.000 mV" in result["report"][0]
+    assert "sampled -1.000 mV" in result["report"][1]
+
+
+def test_samples_that_flip_the_sign_are_caught(tmp_path):
+    # VC mirrors the pair's difference from 1 to 5 ns after each PHI fall, and ST opens at 3 ns,
+    # so the PHI edges hold the nominal sign and C_S holds the other one
+    def vc_late(pairs):
+        base = vc_for(pairs)
+
+        def vc(t):
+            late = next((pair for pair in pairs if pair["t_fall"] + 1e-9 <= t < pair["t_fall"] + 5e-9), None)
+            return base(t) - late["nominal_mv"] * 1e-3 if late else base(t)
+        return vc
+
+    result = sample_wave(tmp_path, vc_late, st_delay=3e-9)
+    assert result["wrong"] == 0 and result["missing"] == 0 and result["extra"] == 0
+    assert result["sample_errors"] == 3 and result["errors"] == 3
+    assert "sampled -1.000 mV" in result["report"][0] and "WRONG ON SAMPLES" in result["report"][0]
+
+
+def test_samples_without_an_st_opening_are_errors(tmp_path):
+    result = sample_wave(tmp_path, vc_for, st_column=False)
+    assert result["sample_errors"] == 3 and result["errors"] == 3
+
+
+def random_header():
+    pattern = decisions.load_pattern("random")
+    assert pattern.get("samples") and pattern.get("orders")
+    return ["time"] + list(decisions.COLUMNS + decisions.ORDER_COLUMNS + decisions.SAMPLE_COLUMNS)
+
+
+def test_random_without_rt_column_exits_nonzero(tmp_path, capsys):
+    header = [name for name in random_header() if name != "v(xdut.rt)"]
+    path = tmp_path / "random.dat"
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(["1e-9"] + ["1.2"] * (len(header) - 1)) for _ in range(3)) + "\n")
+    assert decisions.main(["random", str(path)]) == 2
+    captured = capsys.readouterr()
+    assert "v(xdut.rt)" in captured.err and "errors =" not in captured.out
+
+
+@pytest.mark.parametrize("garble", ["1.2x", "nan", "inf"])
+def test_random_garbled_exits_nonzero(tmp_path, capsys, garble):
+    header = random_header()
+    rows = [" ".join(["0"] + ["1.2"] * (len(header) - 1)), " ".join(["1e-9"] + ["1.2"] * (len(header) - 2) + [garble])]
+    path = tmp_path / "random.dat"
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+    assert decisions.main(["random", str(path)]) == 2
+    assert "errors =" not in capsys.readouterr().out

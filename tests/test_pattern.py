@@ -100,3 +100,35 @@ def test_function_pattern_has_both_signs_and_large_steps():
     assert len(nominal) >= 8
     assert min(nominal) <= -100 and max(nominal) >= 100
     assert any(-1.001 <= n < 0 for n in nominal) and any(0 < n <= 1.001 for n in nominal)
+
+
+def test_random_pattern_keeps_its_timing():
+    case = pattern.random_case()
+    grid_start = case["phases"][0][0] - pattern.CMP_HIGH
+    edges = [start for start, _level, _target in case["phases"]]
+    for start, end in zip(edges, edges[1:]):
+        assert 450e-9 <= end - start <= 1e-6
+    for edge in edges:
+        assert (edge - grid_start) % pattern.CMP_PERIOD == pytest.approx(pattern.CMP_HIGH, abs=1e-12)
+    assert len(case["pd"]) >= 2
+    for rise, fall in case["pd"]:
+        assert fall - rise >= 150e-9
+        for instant in (rise, fall):
+            offset = (instant - grid_start) % pattern.CMP_PERIOD
+            assert min(abs(offset - mark) for mark in (0.0, pattern.CMP_HIGH, pattern.CMP_PERIOD)) > 1e-9
+    for change, _level in case["order"]:
+        assert all(abs(change - edge) >= 20e-9 for edge in edges)
+        for rise, fall in case["pd"]:
+            assert abs(change - rise) >= 20e-9
+            assert not fall - 20e-9 <= change <= fall + 60e-9
+
+
+def test_random_pattern_decides_both_signs_in_both_orders():
+    case = pattern.random_case()
+    held = [abs(pair["nominal"]) for pair in case["pairs"]]
+    assert 1e-3 - 1e-9 <= min(held) and max(held) <= 200e-3 + 1e-9
+    assert all(0.35 - 1e-9 <= target <= 0.8 + 1e-9 for _start, _level, target in case["phases"])
+    decided = {(pair["order"], pair["nominal"] > 0) for pair in case["pairs"] if pair["decided_by"]}
+    assert decided == {(0, False), (0, True), (1, False), (1, True)}
+    expect = json.loads((pattern.CASES / "random.json").read_text())
+    assert expect["seed"] == 1 and expect["samples"] and expect["orders"]
