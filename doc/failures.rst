@@ -506,3 +506,18 @@ Offset search took a low DOUT for a failed measure
    The offset deck started each measure at -1 and read any value below zero as a measure
    that failed. At the slow corner DOUT settles a few nV below zero, and `make mismatch`
    lost 22 of its 30 slow samples. Fix: only a value below -0.5 V counts as failed.
+
+Random pattern
+--------------
+
+A non-finite sample read as a value
+   The decision checker turned every field of a waveform line into a float, so nan and
+   inf passed as numbers and a garbled line could end in a pass. Fix: a line with a value
+   that is not finite is an error (exit 2), with tests for nan, inf and a missing column.
+
+Bias stop moved by the stimulus plan
+   The random pattern planned with a 200 ns charge-pump step, instead of the default, stopped at
+   typical with a timestep too small at IBIAS 22 ns after the first PD release, at AWAKE,
+   on the circuit of 67f456f. Its held differences agreed with the committed plan within
+   0.01 mV, so the committed pattern keeps the default step. The bias-line repair is not
+   on main yet.
