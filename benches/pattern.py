@@ -583,18 +583,73 @@ def wake_case():
 
 
 def pdcurrent_case():
-    plan = [(0.55, 0.549), (0.549, 0.55)]
+    """Three sleeps, each measured late in it.
+
+    The internal phase freezes at its level when PD rises, so the sequencer sleeps in the
+    low-phase state after the first entry and in the high-phase state after the other two:
+    - in a reference phase, 100 ns after a PHI fall, with PHI and CMP running (measured from
+      1 to 3 us into the sleep);
+    - in a sensor phase, 200 ns after the PHI rise of a decided pair, so READY is high and no
+      window is armed, with PHI and CMP held low for 2 us and then high for 2 us;
+    - 2 ns after the PHI rise that arms the window of a 1 mV pair, with PHI held high and
+      CMP low for 3 us; AWAKE decides that pair at the release.
+    """
+    high, low = 460e-9, 540e-9
     t_first = T_RAMP + 0.5e-6 + CMP_HIGH
-    # CMP runs free from 100 ns before the sleep, which the row measures
-    phases = pairs_to_phases(t_first, plan, high=460e-9, low=540e-9, v_start=0.55)[0]
-    t_sleep = phases[3][0] + 100e-9
-    phases, t_last, singles, free_cmp = free_running(t_first, plan + [(0.55, 0.55)] * 4, 0.55,
-                                                     t_free=t_sleep - 100e-9)
-    t_end = t_sleep + 3.05e-6
-    assert t_end <= t_last, "the pattern must keep PHI running through the measurement"
-    case = build("pdcurrent", phases, singles, [(t_sleep, t_end + 1e-6)], free_cmp=free_cmp, v_start=0.55,
-                 t_end=t_end, notes="power-down with PHI and CMP running", tick=200e-9)
-    case["params"] = {"t_measure_from": t_sleep + 1e-6, "t_measure_to": t_sleep + 3e-6}
+    grid_start = t_first - CMP_HIGH
+    phases = []
+    t = t_first
+
+    def phase(level, target, length):
+        nonlocal t
+        phases.append((t, level, target))
+        t += length
+
+    def pair(vs, vr):
+        phase(1, vs, high)
+        phase(0, vr, low)
+
+    # two decided pairs, the reference-phase sleep inside the fourth PHI cycle
+    pair(0.55, 0.549)
+    pair(0.549, 0.55)
+    reference_sleep = (phases[3][0] + 100e-9, phases[3][0] + 3.15e-6)
+    while t < reference_sleep[1]:
+        pair(0.55, 0.55)
+
+    # after the release a void pair, then a decided one whose sensor phase the sleep freezes
+    pair(0.549, 0.55)
+    phase(1, 0.549, 200e-9 + 260e-9)
+    sensor_sleep_rise = phases[-1][0] + 200e-9
+    phase(0, 0.549, 2e-6)
+    pins_high = t
+    phase(1, 0.549, 2e-6 + high)
+    sensor_sleep = (sensor_sleep_rise, pins_high + 2.1e-6)
+
+    # a void pair, then the pair whose window the sleep keeps
+    phase(0, 0.55, low)
+    pair(0.55, 0.549)
+    armed_rise = t
+    armed_sleep = (armed_rise + 2e-9, armed_rise + 3.002e-6)
+    phase(1, 0.55, 3.002e-6 + 150e-9)
+    t_end = t - 1e-9
+
+    sleeps = [reference_sleep, sensor_sleep, armed_sleep]
+    free_from = grid_start + math.ceil((reference_sleep[0] - 100e-9 - grid_start) / CMP_PERIOD) * CMP_PERIOD
+    free_cmp = [(free_from, reference_sleep[1], CMP_PERIOD)]
+    rises = [start for index, (start, level, _t) in enumerate(phases) if level == 1 and index > 0]
+    singles = [rise + 15e-9 for rise in rises
+               if not free_from - 20e-9 <= rise <= reference_sleep[1]
+               and not any(rise_pd - 20e-9 <= rise <= fall_pd for rise_pd, fall_pd in sleeps)]
+    case = build("pdcurrent", phases, singles, sleeps, free_cmp=free_cmp, v_start=0.55, t_end=t_end,
+                 notes="power-down entered in a reference phase, in a sensor phase with READY high and "
+                       "with a window armed", tick=200e-9)
+    case["cmp"] = sorted(case["cmp"] + [(pins_high, pins_high + 2e-6)])
+    case["params"] = {
+        "t_reference_from": reference_sleep[0] + 1e-6, "t_reference_to": reference_sleep[0] + 3e-6,
+        "t_pins_low_from": pins_high - 510e-9, "t_pins_low_to": pins_high - 10e-9,
+        "t_pins_high_from": pins_high + 1.49e-6, "t_pins_high_to": pins_high + 1.99e-6,
+        "t_armed_from": armed_sleep[1] - 510e-9, "t_armed_to": armed_sleep[1] - 10e-9,
+    }
     return attach_nominal(case, phases)
 
 
