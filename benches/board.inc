@@ -1,3 +1,8 @@
+* Newton stalled at one operating point whatever the step in about one whole-circuit run
+* in ten, at wake-ups, latch firings and the reset release. A 1 TOhm shunt on every node
+* (1 pA/V) leaves about one in a hundred. The droop bench, which measures leakage, has none.
+.options rshunt=1e12
+
 * supplies, with the bias current fed from its own rail so vdd carries the macro alone
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vbias_supply bias_supply 0 pwl(0 0 {t_ramp} {vdd})

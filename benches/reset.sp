@@ -58,7 +58,9 @@ rup_order xseq.xord.slave 0 100meg
 * tolerance, gear integration stepped across it and flipped a flag latch that a 0.2 ns
 * step leaves clear, and with steps of 250 ns or more on the slow ramps it stalled or
 * flipped a flag there, so the tolerance is tightened and steps are kept at 100 ns or less.
-.options trtol=1
+* Newton also stalled at the release on some ramps, whatever the step. A charge tolerance
+* a hundred times tighter and the whole-circuit benches' 1 TOhm node shunt run it through.
+.options trtol=1 chgtol=1e-16 rshunt=1e12
 
 .control
 set num_threads=1

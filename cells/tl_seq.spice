@@ -59,11 +59,15 @@ xp y on_n a VDD sg13_lv_pmos w=0.3u l=0.13u ; drives one gate input only
 * The master is cleared by a pull-down rather than through a gate in its loop, because a
 * gate input that rises at the release kicked the loop and let the master flip in a
 * transient with 5 ns steps. The falling gate of the pull-down pushes the master further low.
+* r also shuts the input gate, so that a high d never fights the pull-down while the
+* clock is low, which in a sleep can last indefinitely.
 .subckt tl_seq_dffr VDD VSS d ck r q
 xck VDD VSS ck clock_n tl_seq_inv
 xckd VDD VSS clock_n clock tl_seq_inv
-xm1 VDD VSS d master clock_n clock tl_seq_pass
-xmr master r VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; overpowers the input pass gate while reset
+xld VDD VSS ck r load tl_seq_nor2
+xldn VDD VSS load load_n tl_seq_inv
+xm1 VDD VSS d master load load_n tl_seq_pass
+xmr master r VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; overpowers the master's own loop while reset
 xm2 VDD VSS master master_q tl_seq_inv
 xm3 VDD VSS master_q master_f tl_seq_inv
 xm4 VDD VSS master_f master clock clock_n tl_seq_pass
