@@ -1,6 +1,6 @@
-* Newton stalled at one operating point whatever the step in about one whole-circuit run
-* in ten, at wake-ups, latch firings and the reset release. A 1 TOhm shunt on every node
-* (1 pA/V) leaves about one in a hundred. The droop bench, which measures leakage, has none.
+* Newton stalled at one operating point whatever the step at some wake-ups, latch firings
+* and reset releases. A 1 TOhm shunt on every node (1 pA/V) runs them through. The droop
+* bench, which measures leakage, has none.
 .options rshunt=1e12
 
 * supplies, with the bias current fed from its own rail so vdd carries the macro alone

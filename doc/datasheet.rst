@@ -285,9 +285,9 @@ noise figures are estimates from .noise, because ngspice devices are silent in a
      - extracted core
    * - power-down supply current, fast corner at 105 C
      - at most 2 uA
-     - 0.72 uA
-     - fast, 105 C
-     - extracted core
+     - 0.783 uA
+     - fast, 105 C, sleep entered in a reference phase
+     - extracted core, signoff run on the tree of 746e197
    * - active power, CMP 50 MHz, PHI 1 MHz, typical
      - at most 1.0 mW
      - 0.314 mW
@@ -338,6 +338,12 @@ noise figures are estimates from .noise, because ngspice devices are silent in a
      - 0
      - one run
      - routed accumulator
+
+The power-down bench enters four sleeps at the fast corner and 105 C, and the row takes the
+worst. In the run of 746e197 the sleep entered in a reference phase with PHI and CMP running
+draws 0.783 uA. Sleeps entered in a sensor phase with READY high draw 0.768 uA with PHI and
+CMP held low and 0.771 uA with both held high, and a sleep entered 2 ns after the PHI rise
+that arms a window draws 0.766 uA.
 
 .. list-table:: Rows of the project
    :header-rows: 1

@@ -329,3 +329,22 @@ built. R23 to R26 are its faults. R27 onward were shown by the work itself.
      - minor
      - The band is given as a measured figure with its readout length.
      - the model bench's each_pair_band figure at every corner.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - A sleep entered with the phase high left valid_r's input gate fighting its reset
+       pull-down: 181.7 uA at the fast corner and 105 C.
+     - serious
+     - The reset also shuts every flag's input gate.
+     - pdcurrent bench: sleeps entered in either phase, and with a window armed.

@@ -140,6 +140,16 @@ Flag master flipped at the reset release
    NMOS pull-down that overpowers the input pass gate, and its gate falling at the
    release pushes the master further low.
 
+Flag reset fought its input gate in a sleep
+   The flags are cleared by an NMOS pull-down on the master node. valid_r takes VDD as
+   data on phase2_n, so in a sleep entered with the phase high its open input pass gate
+   fought the pull-down for the whole sleep, and the macro drew 181.7 uA at the fast
+   corner and 105 C (123 uA at typical). The power-down bench then entered its sleep
+   only in a reference phase, where that gate is shut. Fix: a NOR of the clock and the
+   reset drives the input gate of every flag, and the power-down bench also enters
+   sleeps in a sensor phase, with READY high and with a window armed. Its worst entry
+   reads 0.783 uA (signoff run of 746e197, extracted core).
+
 Benches
 -------
 
@@ -185,6 +195,22 @@ Timestep too small at the bias input
    corner also decided one first decision after wake-up wrongly on the extracted blocks,
    because VBN was still recharging when AWAKE fired; with the gate line kept on, every
    first decision is right.
+
+Newton stalls after the flag repair
+   With the flag repair, 7 of the macro configuration's whole-circuit runs stopped with a
+   timestep too small (decision at slow and vc = 0.575 V, wake at fast, alternating at
+   typical, fast and slow_cold, reset at typical), at a latch firing, at wake-ups and at
+   the reset release. Each had run through on the circuit before. Tried one at a time,
+   abstol, gmin, maxord=2, reltol=3e-5 and vntol=1e-7 each left one of these runs or of
+   the eight reset runs (four corners, with and without the planted order-latch fault)
+   stopped, and chgtol=1e-16 took 2.5 times the CPU time of the wake run. A 1 TOhm shunt
+   on every node ran all seven through. The whole configuration then stopped once, in the
+   reset bench of the planted fault at slow_cold, and the shunt with chgtol=1e-16 ran all
+   eight reset runs through. Fix: board.inc sets rshunt=1e12 for every whole-circuit bench, and
+   the reset bench sets it with chgtol=1e-16. The droop bench has none, because it
+   measures leakage. The shunt adds about 1 pA/V on each node. The crossing runs then
+   stopped once, in the wake bench at fast_hot_low_supply 15 ns after a release, and the
+   wake deck sets vntol=1e-7 as the function and alternating decks do.
 
 Decision pattern timed one polarity
    The first decision pattern repeated two pairs. DOUT may hold a 1 from power-up, so the

@@ -54,11 +54,17 @@ the readout and the alternating order.
 | kickback at VC in lock | at most 1 mV | 0.527 mV | slow_cold, vc = 0.35 V |
 | wake-up | at most 50 ns | 40.1 ns | slow_cold |
 | input-referred noise (.noise estimate) | at most 0.5 mV | 0.367 mV | slow |
-| power-down current, fast, 105 C | at most 2 uA | 0.772 uA | fast |
+| power-down current, fast, 105 C | at most 2 uA | 0.783 uA | fast, sleep entered in a reference phase |
 | active power | at most 1.0 mW | 0.314 mW | typical |
 | offset sigma, ORDER low (stretch) | at most 3 mV | 1.61 mV | typical, 30 samples |
 | residual offset sigma, mean of both orders | at most 0.3 mV | 0.138 mV | typical, 30 samples |
 | droop over a 1.4 us reference phase | at most 0.1 mV | 0.115 mV, unmet | fast, 105 C, vc = 0.35 V |
+
+The power-down row is from `signoff run` on the tree of 746e197 (extracted core), the worst of the four sleeps
+of the power-down bench at the fast corner and 105 C: 0.783 uA entered in a reference phase
+with PHI and CMP running, 0.768 and 0.771 uA entered in a sensor phase with READY high and
+PHI and CMP held low and then high, and 0.766 uA entered 2 ns after the PHI rise that arms
+a window.
 
 ## Status
 
