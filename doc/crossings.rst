@@ -61,10 +61,16 @@ Results
 The sampler, preamplifier, StrongARM and SR latch are simulated from their extracted layouts
 (capacitance only), in their own testbenches and inside the whole circuit; tl_bias and
 tl_seq are schematics with estimated wire loads. The figures are from
-``signoff run -j 6 signoff/crossings/textor_latch_crossings.toml`` on the circuit of commit
-7af9c17, the command that ``make crossings`` runs with six cores in place of two, with gear
-integration at trtol=1 (below). It ended SIGNOFF PASS and took 58.2 CPU-minutes of user
-time and 12 minutes of wall time.
+``signoff run -j 4 signoff/crossings/textor_latch_crossings.toml`` on the tree of commit
+f4ca28f, the command that ``make crossings`` runs with four cores in place of two, with gear
+integration at trtol=1 (below). It ended SIGNOFF PASS and took 24.4 CPU-minutes of user
+time and 6.4 minutes of wall time.
+
+The run before it, on 746e197 (the same circuit, with the wake deck at the default vntol),
+ended SIGNOFF FAIL: the wake testbench at fast_hot_low_supply stopped with a timestep too
+small 15 ns after a release, so wake_time, wake_first_errors and wake_errors were not
+measured there. Every other row was met. Design failures (Newton
+stalls after the flag repair) has the cause and the fix.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +82,9 @@ time and 12 minutes of wall time.
      - fast_mos_slow_passives
      - IBIAS 8 uA / 12 uA
    * - sampler_held_error (at most 0.1 mV)
-     - 0.030
-     - 0.019
-     - 0.002
+     - 0.036
+     - 0.028
+     - 0.012
      - 0.013
      -
    * - preamp_gain (at least 3.5)
@@ -88,16 +94,16 @@ time and 12 minutes of wall time.
      - 5.74
      - 4.70 / 5.52
    * - strongarm_decision_time (at most 1.1 ns)
-     - 0.407
-     - 0.286
-     - 0.611
-     - 0.256
+     - 0.504
+     - 0.369
+     - 0.750
+     - 0.322
      -
    * - srlatch_delay (at most 0.3 ns)
-     - 0.144
-     - 0.109
-     - 0.230
-     - 0.108
+     - 0.185
+     - 0.136
+     - 0.294
+     - 0.136
      -
    * - reset_errors, three ramps (0)
      - 0
@@ -106,11 +112,11 @@ time and 12 minutes of wall time.
      - 0
      - 0 / 0
    * - wake_time (at most 50 ns)
-     - 23.4
-     - 21.4
-     - 28.8
-     - 29.2
-     - 27.7 / 27.7
+     - 23.6
+     - 21.5
+     - 29.1
+     - 29.3
+     - 27.8 / 27.8
    * - wake_first_errors (0)
      - 0
      - 0
