@@ -5,8 +5,8 @@ textor-latch is a sampled comparator macro on IHP SG13G2 for the bang-bang reado
 fractional-N PLL that serves as a dielectric sensor. The PLL alternates a sensor VCO and a
 reference VCO, and after each phase pair the macro decides whether the loop-filter control
 voltage VC held at the end of the sensor phase is above the one held at the end of the
-reference phase. It decides a 1 mV held difference in less than 1 ns at every corner. The
-system is the one of "A CMOS Fractional-N PLL-Based Microwave Chemical Sensor With 1.5%
+reference phase. It decides a 1 mV held difference in at most 1.07 ns over the corners and
+both comparison orders. The system is the one of "A CMOS Fractional-N PLL-Based Microwave Chemical Sensor With 1.5%
 Permittivity Accuracy" (IEEE Trans. Microwave Theory and Techniques, 2013), Section II-B,
 whose sample-and-hold comparator (Section IV-D) the macro replaces. A SystemVerilog
 accumulator steps the reference divider word on each decision.
@@ -134,8 +134,16 @@ Operating conditions
      - 100 ps through 1 kOhm
      -
      -
+   * - IBIAS source
+     - 10 MOhm output resistance, 1 pF at the pin
+     -
+     -
 
-IBIAS at 8 and 12 uA was run at the crossings only (Crossing runs).
+IBIAS at 8 and 12 uA was run at the crossings only (Crossing runs). Every figure holds with
+the IBIAS source of the table, which the benches use. With an ideal current source and no
+pin capacitance, whole-circuit transients stopped in ngspice with a timestep too small at
+the IBIAS node (Design failures, Timestep too small at the bias input and Newton stall at
+the bias input).
 
 Pin timing
 ----------
@@ -174,15 +182,20 @@ Pin timing
 CMP may run free from 12.5 to 50 MHz with PHI launched on a CMP fall, or give a single pulse
 a pair. C_S holds its sample through the whole reference phase, while C_R is compared right
 after its own. At the fast corner and 105 C, the switches on the floating top plate of the
-held C_S leak a few hundred pA. A 1 mV held difference then droops by 0.084 mV at worst in
-a reference phase of 1.4 us, so PHI must stay at about 500 kHz or above at 105 C. Three
+held C_S leak a few hundred pA. A 1 mV held difference then droops by 0.115 mV in a
+reference phase of 1.4 us (droop bench of 5bb002a, fast corner, 105 C, vc = 0.35 V), so the
+project's droop row of 0.1 mV is not met at 1.4 us and stands on the pending list. PHI must
+stay at about 500 kHz or above at 105 C. Three
 attempts at a longer phase are recorded in Design failures (Droop). The droop bench run once by hand with the
 phase set to 3 us and to 10 us (fast corner, 105 C, vc = 0.575 V, extracted sampler) gave
 0.29 mV and 1.1 mV. The junction leakage behind it is about a hundred times smaller at
 27 C, but no longer phase is stated because no row covers it.
 
 A sleep with a window armed keeps both capacitors held for the same time, and the held
-difference drifts by 0.009 mV at worst in 20 us at the fast corner and 105 C. The schematic
+difference drifts by 0.014 mV in 20 us at the fast corner and 105 C (vc = 0.8 V) in the
+droop bench, which drives the sampler, the preamplifier and the bias with ideal switch
+controls (signoff run on the tree of 746e197). The whole macro was not run through a 20 us
+armed sleep for this figure. The schematic
 and the extraction give both sides the same leakage, so leakage mismatch is not in that
 figure. A longer sleep may start only with no window armed and READY high, and READY then
 stays low until a new complete pair.
@@ -260,9 +273,9 @@ noise figures are estimates from .noise, because ngspice devices are silent in a
      - extracted core
    * - decision time at 1 mV, CMP to DOUT, VC 0.35 to 0.8 V
      - at most 2 ns
-     - 0.816 ns
+     - 1.060 ns
      - slow, vc = 0.35 V
-     - extracted core
+     - extracted core, run of 5bb002a
    * - input-referred noise
      - at most 0.5 mV
      - 0.368 mV
@@ -375,14 +388,14 @@ that arms a window draws 0.766 uA.
      - schematic (tl_seq, tl_bias)
    * - droop of 1 mV over a 1.4 us reference phase
      - at most 0.1 mV
-     - 0.084 mV
+     - 0.115 mV, not met
      - fast, 105 C, vc = 0.35 V
-     - extracted sampler and preamplifier
+     - droop bench, extracted sampler and preamplifier, run of 5bb002a
    * - drift of 1 mV over a 20 us sleep with a window armed
      - at most 0.1 mV
-     - 0.009 mV
+     - 0.014 mV
      - fast, 105 C, vc = 0.8 V
-     - extracted sampler and preamplifier
+     - droop bench, extracted sampler and preamplifier, signoff run on the tree of 746e197
    * - preamplifier gain at the macro's bias
      - at least 3.5
      - 4.38
@@ -414,7 +427,9 @@ figures of the plan are not met, and one part is not built. All three stand on t
 list. The lowest PHI frequency of the plan, 1 kHz, is not held at 105 C, because the droop
 limits the reference phase to 1.4 us there. The whole-circuit runs take more than the 2
 CPU-minutes a run that the plan allows (about 5 CPU-minutes for the function run at one
-corner). The comparison order that alternates each pair is later work.
+corner). The comparison order that alternates each pair is later work. The project's droop
+row over a 1.4 us reference phase is not met either (0.115 mV against 0.1 mV) and stands
+on the pending list.
 
 Model
 -----

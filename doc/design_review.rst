@@ -175,7 +175,7 @@ Review of the first circuit
        by their enable devices, so nothing is switched at the node and no charge is
        shared at release. The reservoir is a gate capacitor. The benches feed IBIAS from a
        source with 10 MOhm of output resistance and the pin's 1 pF.
-     - decision bench: all twelve runs finish. The worst is 0.816 ns (slow, vc = 0.35 V), and every whole-circuit run finishes at every corner.
+     - decision bench: all twelve runs finish. The worst is 1.060 ns (slow, vc = 0.35 V), and every whole-circuit run finishes at every corner.
    * - R17
      - The RC power-on reset follows the supply on slow ramps, so on a 1 ms ramp at the
        fast corner and 105 C it never asserts, and flags that come up set stay set.
@@ -196,7 +196,9 @@ Review of the first circuit
        with a window armed. A sleep longer than that limit may start only with no window
        armed and READY high.
      - droop bench (rows droop_phase and droop_sleep), and the longest-phase and
-       long-sleep cases in the crossing runs. 0.084 mV over a 1.4 us reference phase and 0.009 mV over a 20 us armed sleep, at the fast corner and 105 C.
+       long-sleep cases in the crossing runs. 0.115 mV over a 1.4 us reference phase, which misses
+       the row, and 0.014 mV over a 20 us armed sleep, at the fast corner and 105 C, in the
+       run on the tree of 746e197.
    * - R19
      - The recovery pairs after +400 and -400 mV held -1.62 and +1.61 mV instead of
        1 mV, because the stimulus plan took the whole top-plate offset left by a window
