@@ -609,7 +609,7 @@ def pdcurrent_case():
         phase(1, vs, high)
         phase(0, vr, low)
 
-    # two decided pairs, the reference-phase sleep inside the fourth PHI cycle
+    # a decided pair, then the reference-phase sleep in the next pair's reference phase
     pair(0.55, 0.549)
     pair(0.549, 0.55)
     reference_sleep = (phases[3][0] + 100e-9, phases[3][0] + 3.15e-6)
