@@ -137,8 +137,8 @@ Flag master flipped at the reset release
    The flags were first cleared through a NAND in the master's loop. The reset input
    rising at the release kicked that loop, and in a transient with 5 ns steps the master
    came out set, so the decision bench started armed. Fix: the master is cleared by an
-   NMOS pull-down that overpowers the input pass gate, and its gate falling at the
-   release pushes the master further low.
+   NMOS pull-down, and its gate falling at the release pushes the master further low. The
+   reset also shuts the input pass gate (Flag reset fought its input gate in a sleep).
 
 Flag reset fought its input gate in a sleep
    The flags are cleared by an NMOS pull-down on the master node. valid_r takes VDD as
